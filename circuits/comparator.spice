@@ -1,0 +1,77 @@
+* StrongARM comparator with threshold pair, threshold mux and two SR latches
+.subckt comparator inp inn r11 r10 r09 r08 r07 clk enm enb snorm szero splus sminus d b vdd vss
+
+* select complements
+XS1 snorm snorm_n vdd vss comparator_inv wn=0.42 wp=0.84
+XS2 szero szero_n vdd vss comparator_inv wn=0.42 wp=0.84
+XS3 splus splus_n vdd vss comparator_inv wn=0.42 wp=0.84
+XS4 sminus sminus_n vdd vss comparator_inv wn=0.42 wp=0.84
+
+* threshold mux, LVT gates for mid-rail taps at ss_cold
+XT1 r10 thp snorm snorm_n vdd vss comparator_tg
+XT2 r08 thn snorm snorm_n vdd vss comparator_tg
+XT3 r09 thp szero szero_n vdd vss comparator_tg
+XT4 r09 thn szero szero_n vdd vss comparator_tg
+XT5 r11 thp splus splus_n vdd vss comparator_tg
+XT6 r07 thn splus splus_n vdd vss comparator_tg
+XT7 r07 thp sminus sminus_n vdd vss comparator_tg
+XT8 r11 thn sminus sminus_n vdd vss comparator_tg
+
+* StrongARM
+* Side a carries inp and thn, side b inn and thp, so outa falls first when
+* inp - inn > thp - thn. Equal pairs at equal common mode trip exactly there.
+* tail: about 250 uA peak at tt
+XMT tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* inputs: about 17 fF gate each, sigma Vt about 5 mV
+XM1 xa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM3 xa thn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2 xb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM4 xb thp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* cross-coupled pair
+XM5 outa outb xa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 outb outa xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7 outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8 outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* precharge
+XM9 outa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10 outb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11 xa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM12 xb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The output inverters switch near 0.6 V, so the common dip of both outputs
+* early in a slow decision does not set and reset a latch at once.
+XI1 outa deca vdd vss comparator_inv wn=1 wp=0.42
+XI2 outb decb vdd vss comparator_inv wn=1 wp=0.42
+
+* main latch d
+XN1 deca enm setd_n vdd vss comparator_nand2
+XN2 decb enm resetd_n vdd vss comparator_nand2
+XN3 setd_n qd_n qd vdd vss comparator_nand2
+XN4 resetd_n qd qd_n vdd vss comparator_nand2
+XO1 qd_n d vdd vss comparator_inv wn=1 wp=2
+
+* second-strobe latch b
+XN5 deca enb setb_n vdd vss comparator_nand2
+XN6 decb enb resetb_n vdd vss comparator_nand2
+XN7 setb_n qb_n qb vdd vss comparator_nand2
+XN8 resetb_n qb qb_n vdd vss comparator_nand2
+XO2 qb_n b vdd vss comparator_inv wn=1 wp=2
+.ends comparator
+
+.subckt comparator_inv a y vdd vss wn=0.42 wp=0.84
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends comparator_inv
+
+.subckt comparator_nand2 a b y vdd vss
+XMNA y a m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNB m b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends comparator_nand2
+
+* on while s is high
+.subckt comparator_tg a y s s_n vdd vss
+XMN a s y vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP a s_n y vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends comparator_tg

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second reading of the plan added four more cases.
+Each finding below keeps its failing case, its severity, the fix that was built, and the run or test
+that covers it. Status is that of the run named in the README's results table.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - NMOS followers of the CMFB cut off at VON = 0.5 V; standard-threshold PMOS DDA pairs leave
+       0.07 to 0.14 V for their tail at ss_cold.
+     - blocks the design
+     - Native nfet_03v3_nvt followers on their own cascoded sinks, split res_high_po pairs in parallel,
+       pfet_01v8_lvt DDA pairs.
+     - follower bench (slope over 0.45 to 1.35 V, DDA tail headroom) at tt, ss_cold, ff_cold; cm_error row.
+   * - R2
+     - A single slow CMFB path leaves 10 to 22 mV of static CM error for a 1 % source imbalance and
+       crosses at 2 to 4 MHz.
+     - costs a row
+     - Fast current-mode path to the PMOS sources and an exact high-gain path to the tail, opposite in sign.
+     - loop bench (cm_pm_deg, cm_over_dm_ugf, CM injection and source skew), cm_error row.
+   * - R3
+     - Mode levels changed on the CLK edge that also ends phi1, so switches of the next phase moved
+       while the last one was still sampling.
+     - blocks the design
+     - Every mode level passes a latch transparent in phi2 and, for phi2 switches, a second one
+       transparent in phi1; the logic issues each clock's levels in the middle of the clock before.
+     - drivers bench (gate equations phase by phase); whole-converter run (adc_dc).
+   * - R4
+     - Mid-rail transmission gates are nearly off at ss_cold.
+     - costs a row
+     - LVT devices throughout; VCM and summing-node switches NMOS LVT at L = 0.5 um; VREFP leg PMOS,
+       VREFN leg NMOS.
+     - ron bench at every corner.
+   * - R5
+     - Leaving reset through EN never recalibrated.
+     - costs a row
+     - Internal reset asserted whenever RST_N or EN is low, released through a two-flop synchroniser;
+       every release restarts the wait and the calibration frames.
+     - Icarus sequence test (RST_N before EN, EN before RST_N, EN and RST_N pulses); the full R5 cases
+       come with the calibration logic.
+   * - R6
+     - Ten ternary decisions leave codes narrower than 0.5 LSB once weights are fractional.
+     - costs a row
+     - Second strobe on r9 in the last clock, thresholds 0 or +-V/2 chosen by d10, eighth-LSB sum.
+     - Built in the comparator, drivers and code assembly; its ramp test comes with the model.
+   * - R7
+     - The noise and radix budgets were not reachable together.
+     - costs margin
+     - Noise budget 6e-8 V2, radix error 6.6e-4 at three sigma.
+     - Comes with the model and the calibration logic.
+   * - R8
+     - Light-load switch configurations run the differential loop much faster than the amplify phase.
+     - costs margin
+     - Unity-gain reset always has CH as its load; dm_pm_deg is the worst of four configurations.
+     - loop bench at every corner.
+   * - R9
+     - The whole-converter deck was too slow for CI.
+     - costs margin
+     - Deck starts from its operating point, short wait, one calibration pair, few edge events.
+     - Converter run time recorded in the README and the CI log.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - S1
+     - d10 and the second-strobe bit b shared one latch. The second strobe overwrote d10 before the
+       logic read it, or the comparators strobed again at the end of the last clock and lost b.
+     - costs a row (model_dnl)
+     - Each comparator has a main latch, written only while CLK is high (window 1, after phi2e falls),
+       and its own second-strobe latch, written only in window 2 of the last clock (after phi1e falls).
+       The logic reads d10 at the CLK fall of the last clock and b at the next CLK fall.
+     - comparator bench (each latch holds while the other is written); sequence test in Icarus
+       (b read one clock after d10).
+   * - S2
+     - The amplifier lost its load in clock 0 phi2 and in the reset, and the common-mode margin row
+       named no configuration, so a bench with the amplify load alone passed.
+     - costs a row (cm_phase_margin)
+     - CH stays on the output as load in phi2 of clock 0 and of the last clock, Cs and Cf are the load in
+       phi1 of the last clock, and cm_pm_deg is the worst over the four configurations (calibration
+       uses the same four).
+     - loop bench at every corner.
+   * - S3
+     - The threshold shift for the second strobe acted in phi2 of clock 9, while d10 was still being
+       decided, and was chosen from a latch that still held d9.
+     - costs a row (model_dnl)
+     - The shift is selected by the last-clock level out of the phi1-transparent latch, which changes
+       only after window 1 of the last clock has closed, and decoded from the main latches, which hold
+       d10 through the last clock.
+     - drivers bench (threshold selects phase by phase); comparator bench (mux).
+   * - S4
+     - A phi2 level passed a latch that was still transparent when the logic changed it on the CLK
+       fall that ends phi1.
+     - blocks the design
+     - Two latches in series for phi2 levels (phi2-transparent, then phi1-transparent), fed one clock
+       early; the phi2 non-overlap gap separates them.
+     - drivers bench; whole-converter run.
