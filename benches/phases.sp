@@ -44,11 +44,11 @@ foreach n 2 3
   meas tran t_fall trig v(p2) val=$&high fall=$n targ v(p2) val=$&low fall=$n
 
   let first2 = t_p2r
-  if t_p2er < first2
+  if t_p2er lt first2
     let first2 = t_p2er
   end
   let first1 = t_p1r
-  if t_p1er < first1
+  if t_p1er lt first1
     let first1 = t_p1er
   end
   let g12 = (first2 - t_p1f)*1e9
@@ -57,28 +57,28 @@ foreach n 2 3
   let l2 = (t_p2f - t_p2ef)*1e9
   let c1 = (t_p1ef - t_ckf)*1e9
   let c2 = (t_p2ef - t_ckr)*1e9
-  if g12 < gap12_ns
+  if g12 lt gap12_ns
     let gap12_ns = g12
   end
-  if g21 < gap21_ns
+  if g21 lt gap21_ns
     let gap21_ns = g21
   end
-  if l1 < lead1_ns
+  if l1 lt lead1_ns
     let lead1_ns = l1
   end
-  if l2 < lead2_ns
+  if l2 lt lead2_ns
     let lead2_ns = l2
   end
-  if c1 < clkb_lead_ns
+  if c1 lt clkb_lead_ns
     let clkb_lead_ns = c1
   end
-  if c2 < clkb_lead_ns
+  if c2 lt clkb_lead_ns
     let clkb_lead_ns = c2
   end
-  if t_rise*1e9 > edge_ns
+  if t_rise*1e9 gt edge_ns
     let edge_ns = t_rise*1e9
   end
-  if t_fall*1e9 > edge_ns
+  if t_fall*1e9 gt edge_ns
     let edge_ns = t_fall*1e9
   end
 end

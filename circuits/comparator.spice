@@ -1,32 +1,44 @@
-* StrongARM comparator with threshold pair, threshold mux and two SR latches
+* StrongARM comparator with selectable threshold pairs and two SR latches
 .subckt comparator inp inn r11 r10 r09 r08 r07 clk enm enb snorm szero splus sminus d b vdd vss
 
-* select complements
-XS1 snorm snorm_n vdd vss comparator_inv wn=0.42 wp=0.84
-XS2 szero szero_n vdd vss comparator_inv wn=0.42 wp=0.84
-XS3 splus splus_n vdd vss comparator_inv wn=0.42 wp=0.84
-XS4 sminus sminus_n vdd vss comparator_inv wn=0.42 wp=0.84
-
-* threshold mux, LVT gates for mid-rail taps at ss_cold
-XT1 r10 thp snorm snorm_n vdd vss comparator_tg
-XT2 r08 thn snorm snorm_n vdd vss comparator_tg
-XT3 r09 thp szero szero_n vdd vss comparator_tg
-XT4 r09 thn szero szero_n vdd vss comparator_tg
-XT5 r11 thp splus splus_n vdd vss comparator_tg
-XT6 r07 thn splus splus_n vdd vss comparator_tg
-XT7 r07 thp sminus sminus_n vdd vss comparator_tg
-XT8 r11 thn sminus sminus_n vdd vss comparator_tg
-
-* StrongARM
+* StrongARM with one threshold pair per select
+* Each select turns on its own threshold pair, whose gates sit on the ladder
+* taps with no switch between. A switched threshold node would share its
+* charge with the 1 pF taps at every select change and would see kickback
+* through the switch resistance, which moved the trip point by 20 mV.
 * Side a carries inp and thn, side b inn and thp, so outa falls first when
 * inp - inn > thp - thn. Equal pairs at equal common mode trip exactly there.
-* tail: about 250 uA peak at tt
+
+* tail
 XMT tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* inputs: about 17 fF gate each, sigma Vt about 5 mV
-XM1 xa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM3 xa thn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2 xb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM4 xb thp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* signal pair, about 17 fF of gate each, behind an always-on copy of the
+* select switch so that both kinds of pair see the same source resistance
+XMS sig vdd tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1 xa inp sig vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2 xb inn sig vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* threshold pairs, same size as the signal pair
+XSN norm snorm tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNA xa r08 norm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNB xb r10 norm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSZ zero szero tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XZA xa r09 zero vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XZB xb r09 zero vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSP plus splus tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPA xa r07 plus vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPB xb r11 plus vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSM minus sminus tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA xa r11 minus vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMB xb r07 minus vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Mirror of the norm pair, never on. It gives xa and xb the same load from
+* the pairs that are off, which the plus and minus pairs already do for each
+* other. Without it the zero threshold trips 0.3 to 0.8 mV off.
+XSD dummy vss tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDA xa r10 dummy vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDB xb r08 dummy vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 * cross-coupled pair
 XM5 outa outb xa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6 outb outa xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,9 +81,3 @@ XMNB m b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 p
 XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends comparator_nand2
-
-* on while s is high
-.subckt comparator_tg a y s s_n vdd vss
-XMN a s y vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP a s_n y vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends comparator_tg
