@@ -7,9 +7,9 @@ Vcm_src vcm_s 0 0.9
 Rcm vcm_s vcm 50
 Ccm vcm 0 10n
 
-* switch held on, lvt NMOS of about 2 kOhm
+* switch held on, lvt NMOS, 1 to 3 kOhm over the corners
 .subckt swon a b vdd vss
-XS a vdd b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS a vdd b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends swon
 
 * Open reset switch, drawn as a back-to-back PMOS pseudo-resistor. An off
@@ -126,7 +126,7 @@ Xnn_dr on_dr xn_dr vcm vdd 0 reset
 Ib_ca vdd ib_ca 5u
 Xb_ca ib_ca en vdd 0 bn_ca bnc_ca bp_ca bpc_ca bias
 Xo_ca xn_ca xp_ca op_ca on_ca bn_ca bnc_ca bp_ca bpc_ca vpf_ca vtc_ca vdd 0 ota
-Xc_ca sp_ca sn_ca vcm bn_ca bnc_ca bp_ca vpf_ca vtc_ca vdd 0 cmfb
+Xc_ca sp_ca sn_ca vcm bn_ca bnc_ca bp_ca bpc_ca vpf_ca vtc_ca vdd 0 cmfb
 Vvp_ca op_ca sp_ca dc 0 ac 0
 Vvn_ca on_ca sn_ca dc 0 ac 0
 Iip_ca 0 op_ca dc 0 ac 0
@@ -138,7 +138,7 @@ Xnn_ca on_ca xn_ca vcm vdd 0 amplify
 Ib_ct vdd ib_ct 5u
 Xb_ct ib_ct en vdd 0 bn_ct bnc_ct bp_ct bpc_ct bias
 Xo_ct xn_ct xp_ct op_ct on_ct bn_ct bnc_ct bp_ct bpc_ct vpf_ct vtc_ct vdd 0 ota
-Xc_ct sp_ct sn_ct vcm bn_ct bnc_ct bp_ct vpf_ct vtc_ct vdd 0 cmfb
+Xc_ct sp_ct sn_ct vcm bn_ct bnc_ct bp_ct bpc_ct vpf_ct vtc_ct vdd 0 cmfb
 Vvp_ct op_ct sp_ct dc 0 ac 0
 Vvn_ct on_ct sn_ct dc 0 ac 0
 Iip_ct 0 op_ct dc 0 ac 0
@@ -150,7 +150,7 @@ Xnn_ct on_ct xn_ct vcm vdd 0 transfer
 Ib_cu vdd ib_cu 5u
 Xb_cu ib_cu en vdd 0 bn_cu bnc_cu bp_cu bpc_cu bias
 Xo_cu xn_cu xp_cu op_cu on_cu bn_cu bnc_cu bp_cu bpc_cu vpf_cu vtc_cu vdd 0 ota
-Xc_cu sp_cu sn_cu vcm bn_cu bnc_cu bp_cu vpf_cu vtc_cu vdd 0 cmfb
+Xc_cu sp_cu sn_cu vcm bn_cu bnc_cu bp_cu bpc_cu vpf_cu vtc_cu vdd 0 cmfb
 Vvp_cu op_cu sp_cu dc 0 ac 0
 Vvn_cu on_cu sn_cu dc 0 ac 0
 Iip_cu 0 op_cu dc 0 ac 0
@@ -162,7 +162,7 @@ Xnn_cu on_cu xn_cu vcm vdd 0 unity
 Ib_cr vdd ib_cr 5u
 Xb_cr ib_cr en vdd 0 bn_cr bnc_cr bp_cr bpc_cr bias
 Xo_cr xn_cr xp_cr op_cr on_cr bn_cr bnc_cr bp_cr bpc_cr vpf_cr vtc_cr vdd 0 ota
-Xc_cr sp_cr sn_cr vcm bn_cr bnc_cr bp_cr vpf_cr vtc_cr vdd 0 cmfb
+Xc_cr sp_cr sn_cr vcm bn_cr bnc_cr bp_cr bpc_cr vpf_cr vtc_cr vdd 0 cmfb
 Vvp_cr op_cr sp_cr dc 0 ac 0
 Vvn_cr on_cr sn_cr dc 0 ac 0
 Iip_cr 0 op_cr dc 0 ac 0

@@ -5,9 +5,9 @@
 XI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* reference, 5 uA from the pin, cascoded like the outputs
-XN10 ibias vnc n1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN1 n1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Reference diode, 5 uA from the pin. It has no cascode, so that the pin
+* takes its current at any supply level during a VDD ramp.
+XN1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cascode gate voltages
 XP7 vnc pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -9,19 +9,21 @@ XB4 ibp ibpc pbias vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58
 XB5 pbias ibp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XB6 ibpc ibpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* input pair, 12 uA each, gm/Id about 17
+* input pair, about 8.5 uA each, gm/Id about 21
 XM1 fold_n vip tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM2 fold_p vin tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* tail: fixed 12 uA, and about 12 uA set by the slow CMFB path
-XM3 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM4 tail vtc vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Tail: a fixed 2 uA, the rest set by the slow CMFB path. The slow path
+* must absorb the mismatch of the PMOS sources, the sinks and the fast
+* path, which is several uA, so the fixed part is kept small.
+XM3 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 tail vtc vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* PMOS sources: fixed 4 uA, and 20 uA driven by the fast CMFB path
-XM5 fold_p ibp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM6 fold_n ibp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM7 fold_p vpf vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM8 fold_n vpf vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* PMOS sources: fixed 12 uA, and about 9 uA driven by the fast CMFB path
+XM5 fold_p ibp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=6 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM6 fold_n ibp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=6 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM7 fold_p vpf vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=6 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM8 fold_n vpf vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=6 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * PMOS cascodes, 12 uA
 XM9 vop ibpc fold_p vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
