@@ -61,7 +61,7 @@ Rinn inn_source inn 1k
 
 XADC vdd 0 inp inn vcm vrefp vrefn ibias clk rst_n en dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 cal_done adc
 
-.tran 1n {tstop}
+.tran 10n {tstop}
 
 .control
 set num_threads=1
