@@ -2,8 +2,9 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all sim test pytest clean
 all: logic
 
 include mk/logic.mk
@@ -14,8 +15,10 @@ sim: logic
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the review's own rows run second, so a failed specification row stops CI first
 test: logic logic-test pytest
-	$(SIGNOFF) run signoff/adc.toml
+	$(SIGNOFF) run signoff/adc.toml -j $(JOBS)
+	$(SIGNOFF) run signoff/review.toml -j $(JOBS)
 	cat signoff/pending
 
 clean:

@@ -66,12 +66,34 @@ XADC vdd 0 inp inn vcm vrefp vrefn ibias clk rst_n en dout0 dout1 dout2 dout3 do
 .control
 set num_threads=1
 save xadc.samp xadc.cal cal_done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 inp_source inn_source vsup#branch
+* phases, residue and switch gates for the mode-change figures
+save xadc.xch.p1 xadc.xch.p2e xadc.xch.vop xadc.xch.von vrefp vrefn
+save xadc.xch.tv xadc.xch.tx xadc.xch.bi xadc.xch.bt xadc.xch.bso xadc.xch.bfo xadc.xch.dnp xadc.xch.dnn xadc.xch.dz xadc.xch.bfc xadc.xch.hv xadc.xch.hx xadc.xch.xo xadc.xch.dpp_b xadc.xch.dpn_b
 run
 let samp = xadc.samp
 let cal = xadc.cal
 let vsup = vsup#branch
+let p1 = xadc.xch.p1
+let p2e = xadc.xch.p2e
+let vop = xadc.xch.vop
+let von = xadc.xch.von
+let tv = xadc.xch.tv
+let tx = xadc.xch.tx
+let bi = xadc.xch.bi
+let bt = xadc.xch.bt
+let bso = xadc.xch.bso
+let bfo = xadc.xch.bfo
+let dnp = xadc.xch.dnp
+let dnn = xadc.xch.dnn
+let dz = xadc.xch.dz
+let bfc = xadc.xch.bfc
+let hv = xadc.xch.hv
+let hx = xadc.xch.hx
+let xo = xadc.xch.xo
+let dpp_b = xadc.xch.dpp_b
+let dpn_b = xadc.xch.dpn_b
 set wr_singlescale
 set wr_vecnames
-wrdata adc_dc.txt samp cal cal_done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 inp_source inn_source vsup
+wrdata adc_dc.txt samp cal cal_done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 inp_source inn_source vsup p1 p2e vop von vrefp vrefn tv tx bi bt bso bfo dnp dnn dz bfc hv hx xo dpp_b dpn_b
 .endc
 .end

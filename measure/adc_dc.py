@@ -1,10 +1,11 @@
-"""Figures of the whole-converter DC bench: codes of eight DC inputs, their fit error, supply power."""
+"""Figures of the whole-converter DC bench: codes of eight DC inputs, their fit error, supply power, mode changes."""
 
 import os
 import sys
 
 from measure.codes import normal_frames
 from measure.fit import MeasureError, best_fit_error
+from measure.modes import mode_figures
 from measure.power import average_power_uw
 
 CONVERSIONS = 8
@@ -68,7 +69,9 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        result = figures(read_columns(os.path.join(folder, "adc_dc.txt")), vdd)
+        columns = read_columns(os.path.join(folder, "adc_dc.txt"))
+        result = figures(columns, vdd)
+        result.update(mode_figures(columns, vdd))
     except (MeasureError, KeyError, ValueError) as error:
         print(f"adc_dc: {error}", file=sys.stderr)
         return 1

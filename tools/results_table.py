@@ -1,0 +1,77 @@
+"""Results table of the README, from the spec tables that signoff run leaves in build/signoff/NAME/spec.
+
+Usage: python3 tools/results_table.py RUN_LABEL [BUILD_DIR]. The table replaces the lines between the
+README's results markers.
+"""
+
+import csv
+import os
+import re
+import sys
+
+CONFIGURATIONS = ["adc", "review"]
+START = "<!-- results table: written by tools/results_table.py -->"
+END = "<!-- end of results table -->"
+
+
+def read_table(path):
+    rows = {}
+    for line in open(path):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) < 8 or cells[0] in ("Row", "") or set(cells[0]) <= {"-"}:
+            continue
+        row, limit, worst, unit, where, _, _, status = cells[:8]
+        rows[row] = {"limit": limit, "worst": worst, "unit": unit, "where": where, "status": status}
+    return rows
+
+
+def typical_values(path):
+    """Values at tt per row, one per mismatch sample where the row has samples."""
+    values = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            if record["where"].split()[0] == "tt":
+                values.setdefault(record["row"], []).append(float(record["value"]))
+    return values
+
+
+def pick(values, limit):
+    """The worst of the tt values: the least for a lower bound, else the largest in size."""
+    if limit.startswith("at least"):
+        return min(values)
+    return max(values, key=abs)
+
+
+def lines(build, label):
+    out = [START, "", f"From {label}. Every figure comes from the schematic (no block is drawn yet).", "",
+           "| Configuration | Row | Limit | At tt | Worst | Where | Status |", "|---|---|---|---|---|---|---|"]
+    for name in CONFIGURATIONS:
+        folder = os.path.join(build, "signoff", name, "spec")
+        table, csv_path = os.path.join(folder, "table.md"), os.path.join(folder, "values.csv")
+        if not (os.path.exists(table) and os.path.exists(csv_path)):
+            raise SystemExit(f"results_table: {folder} holds no table.md and values.csv; run signoff first")
+        rows, typical = read_table(table), typical_values(csv_path)
+        for row, entry in rows.items():
+            at_tt = typical.get(row)
+            shown = f"{pick(at_tt, entry['limit']):.4g}" if at_tt else "not run"
+            unit = f" {entry['unit']}" if entry["unit"] not in ("", "-") else ""
+            out.append(f"| {name} | {row} | {entry['limit']}{unit} | {shown} | {entry['worst']} | "
+                       f"{entry['where']} | {entry['status']} |")
+    return out + ["", END]
+
+
+def main():
+    if len(sys.argv) < 2:
+        raise SystemExit("usage: results_table.py RUN_LABEL [BUILD_DIR]")
+    label = sys.argv[1]
+    build = sys.argv[2] if len(sys.argv) > 2 else "build"
+    readme = open("README.md").read()
+    pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.S)
+    if not pattern.search(readme):
+        raise SystemExit("results_table: README.md has no results markers")
+    readme = pattern.sub(lambda _: "\n".join(lines(build, label)), readme)
+    open("README.md", "w").write(readme)
+
+
+if __name__ == "__main__":
+    main()
