@@ -28,3 +28,34 @@ under 10 fC, below ngspice's default charge tolerance of 10 fC, so the time-step
 step in which Newton's method had converged to the other state of the latch. A 25 fF MIM capacitor on
 each comparator output fixes it at no cost in run time; a charge tolerance of 0.1 fC fixed it as well but
 tripled the run time.
+
+Common-mode error at full swing, first CMFB
+-------------------------------------------
+
+The first CMFB had two DDA pairs on tails of about 3.6 µA mirrored from ibp, and each sense device was
+split into a half for the slow path and a half for the fast path. The cm_error bench on the schematic,
+with eight mismatch samples, gave a worst output common-mode error of 15.1 mV at tt, 30.3 mV at ss_cold,
+14.4 mV at ss_hot and 30.0 mV at ff_cold, against a limit of 15 mV. The error was mostly odd in the
+differential output, so the two pairs had unequal gain. The 22 µm² tails ran at a gm/Id of 16 and
+differed by about 3 % (one sigma). The share of each pair that reached the slow path differed by a
+similar amount, because the two halves of a sense device do not match, and the slow path sees that as
+a tail mismatch too. With their wells at VDD the pairs also sat at different body bias at full swing,
+which added a few millivolts of even error, and the sense diode sat 0.13 V above vtc, which gave a
+systematic offset of 2 to 6 mV.
+
+Common-mode error at full swing, second CMFB
+--------------------------------------------
+
+The slow path now has pairs of its own, 80 µm² LVT devices in n-wells tied to their tails. Each of their
+tails is two 48 µm² units in strong inversion on a local 2.4 µA reference. The fast path has small pairs
+on separate ibp tails, whose reference halves drain into a copy of the fast diode. The slow mirror is 1:1
+and wide enough that sense sits near vtc. The followers run at 3.6 µA and the dividers at 470 kΩ, so that
+the common-mode loop keeps its margin and start-up stays short with the larger gate load. XK6 subtracts
+3.6 µA instead of 4.3 µA, which moves the idle current of the controlled OTA tail from 16 to 18 µA at tt
+and keeps it clear of cut-off in the worst samples.
+
+The cm_error bench on the schematic gives a worst error over eight samples of 6.5 mV at tt, 8.3 mV at
+ss_cold, 7.4 mV at ss_hot and 7.8 mV at ff_cold. Over 40 samples it stays within 10.5 mV at every corner. The loop
+bench gives a common-mode phase margin of at least 58.3° and a common-mode crossover of 7.2 to 9.9 MHz
+over the corners, where the first CMFB crossed at 8.0 to 11.3 MHz. Start-up takes at most 2.9 µs, and
+the supply current of the amplifier with its bias rises from 77 to 86 µA at tt.
