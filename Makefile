@@ -3,8 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
+HALF := $(shell echo $$(( ($(JOBS) + 1) / 2 )))
 
-.PHONY: all sim test pytest clean
+.PHONY: all sim test pytest signoff-adc signoff-review clean
 all: logic
 
 include mk/logic.mk
@@ -15,11 +16,17 @@ sim: logic
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the review's own rows run second, so a failed specification row stops CI first
+# The two configurations run side by side, each on half the cores, so that
+# their whole-converter runs start together.
 test: logic logic-test pytest
-	$(SIGNOFF) run signoff/adc.toml -j $(JOBS)
-	$(SIGNOFF) run signoff/review.toml -j $(JOBS)
+	$(MAKE) -j2 --output-sync=target signoff-adc signoff-review
 	cat signoff/pending
+
+signoff-adc:
+	$(SIGNOFF) run signoff/adc.toml -j $(HALF)
+
+signoff-review:
+	$(SIGNOFF) run signoff/review.toml -j $(HALF)
 
 clean:
 	rm -rf build

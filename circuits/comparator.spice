@@ -50,12 +50,13 @@ XM10 outb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XM11 xa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM12 xb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 25 fF MIM on each output. A regenerated output holds under 10 fC on its own,
+* 17 fF MIM on each output. A regenerated output holds under 10 fC on its own,
 * below ngspice's charge tolerance, and a long step elsewhere in the converter
 * once converged with the latch flipped; the added charge makes the time-step
-* control reject such a step.
-XCA outa vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCB outb vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+* control reject such a step. 25 fF slowed the decision enough to move the
+* +-V/2 trip points by 20 mV at ss_hot.
+XCA outa vss sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+XCB outb vss sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
 
 * The output inverters switch near 0.6 V, so the common dip of both outputs
 * early in a slow decision does not set and reset a latch at once.

@@ -23,26 +23,28 @@ Findings on the plan
      - blocks the design
      - Native nfet_03v3_nvt followers on their own cascoded sinks, split res_high_po pairs in parallel,
        pfet_01v8_lvt DDA pairs.
-     - follower bench (slope over 0.45 to 1.35 V, DDA tail headroom) at tt, ss_cold, ff_cold; cm_error row.
+     - Review rows follower_slope and dda_headroom at every corner; the specification's cm_error row.
    * - R2
      - A single slow CMFB path leaves 10 to 22 mV of static CM error for a 1 % source imbalance and
        crosses at 2 to 4 MHz.
      - costs a row
      - Fast current-mode path to the PMOS sources and an exact high-gain path to the tail, opposite in sign.
-     - loop bench (cm_pm_deg, cm_over_dm_ugf, CM injection and source skew), cm_error row.
+     - Review rows cm_inject and cm_skew; the specification's cm_phase_margin, cm_bandwidth and cm_error
+       rows.
    * - R3
      - Mode levels changed on the CLK edge that also ends phi1, so switches of the next phase moved
        while the last one was still sampling.
      - blocks the design
      - Every mode level passes a latch transparent in phi2 and, for phi2 switches, a second one
        transparent in phi1; the logic issues each clock's levels in the middle of the clock before.
-     - drivers bench (gate equations phase by phase); whole-converter run (adc_dc).
+     - Review rows clock0_transfer, cal_dac_step and mode_order from the whole-converter run at tt, and
+       driver_gates at every corner. cal_dac_step is missed (see below).
    * - R4
      - Mid-rail transmission gates are nearly off at ss_cold.
      - costs a row
      - LVT devices throughout; VCM and summing-node switches NMOS LVT at L = 0.5 um; VREFP leg PMOS,
        VREFN leg NMOS.
-     - ron bench at every corner.
+     - Review rows ron_* at every corner, and late_input_sample from the sampling bench.
    * - R5
      - Leaving reset through EN never recalibrated.
      - costs a row
@@ -64,7 +66,8 @@ Findings on the plan
      - Light-load switch configurations run the differential loop much faster than the amplify phase.
      - costs margin
      - Unity-gain reset always has CH as its load; dm_pm_deg is the worst of four configurations.
-     - loop bench at every corner.
+     - The specification's dm_phase_margin row (worst of the four configurations) and the review row
+       reset_settled from the sampling bench.
    * - R9
      - The whole-converter deck was too slow for CI.
      - costs margin
@@ -90,8 +93,8 @@ Cases from the second reading
      - Each comparator has a main latch, written only while CLK is high (window 1, after phi2e falls),
        and its own second-strobe latch, written only in window 2 of the last clock (after phi1e falls).
        The logic reads d10 at the CLK fall of the last clock and b at the next CLK fall.
-     - comparator bench (each latch holds while the other is written); sequence test in Icarus
-       (b read one clock after d10).
+     - Review row comparator_latches (each latch holds while the other is written); sequence test in
+       Icarus (b read one clock after d10).
    * - S2
      - The amplifier lost its load in clock 0 phi2 and in the reset, and the common-mode margin row
        named no configuration, so a bench with the amplify load alone passed.
@@ -99,7 +102,7 @@ Cases from the second reading
      - CH stays on the output as load in phi2 of clock 0 and of the last clock, Cs and Cf are the load in
        phi1 of the last clock, and cm_pm_deg is the worst over the four configurations (calibration
        uses the same four).
-     - loop bench at every corner.
+     - The specification's cm_phase_margin row, whose bench takes the worst of the four configurations.
    * - S3
      - The threshold shift for the second strobe acted in phi2 of clock 9, while d10 was still being
        decided, and was chosen from a latch that still held d9.
@@ -107,11 +110,11 @@ Cases from the second reading
      - The shift is selected by the last-clock level out of the phi1-transparent latch, which changes
        only after window 1 of the last clock has closed, and decoded from the main latches, which hold
        d10 through the last clock.
-     - drivers bench (threshold selects phase by phase); comparator bench (mux).
+     - Review rows driver_gates (threshold selects phase by phase) and comparator_latches (mux).
    * - S4
      - A phi2 level passed a latch that was still transparent when the logic changed it on the CLK
        fall that ends phi1.
      - blocks the design
      - Two latches in series for phi2 levels (phi2-transparent, then phi1-transparent), fed one clock
        early; the phi2 non-overlap gap separates them.
-     - drivers bench; whole-converter run.
+     - Review rows driver_gates and mode_order.

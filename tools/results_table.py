@@ -8,20 +8,36 @@ import csv
 import os
 import re
 import sys
+import tomllib
 
 CONFIGURATIONS = ["adc", "review"]
 START = "<!-- results table: written by tools/results_table.py -->"
 END = "<!-- end of results table -->"
 
 
-def read_table(path):
+def row_names(configuration):
+    """Row name by its 'about' text, which is how the spec table names a row."""
+    names, files = {}, [configuration]
+    while files:
+        with open(files.pop(), "rb") as handle:
+            data = tomllib.load(handle)
+        for spec in data.get("spec", []):
+            names[spec.get("about", spec["name"])] = spec["name"]
+        if "include" in data:
+            files.append(data["include"])
+    return names
+
+
+def read_table(path, names):
     rows = {}
     for line in open(path):
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) < 8 or cells[0] in ("Row", "") or set(cells[0]) <= {"-"}:
             continue
-        row, limit, worst, unit, where, _, _, status = cells[:8]
-        rows[row] = {"limit": limit, "worst": worst, "unit": unit, "where": where, "status": status}
+        about, limit, worst, unit, where, _, _, status = cells[:8]
+        if about not in names:
+            raise SystemExit(f"results_table: no row of the configuration is about '{about}'")
+        rows[names[about]] = {"limit": limit, "worst": worst, "unit": unit, "where": where, "status": status}
     return rows
 
 
@@ -50,7 +66,8 @@ def lines(build, label):
         table, csv_path = os.path.join(folder, "table.md"), os.path.join(folder, "values.csv")
         if not (os.path.exists(table) and os.path.exists(csv_path)):
             raise SystemExit(f"results_table: {folder} holds no table.md and values.csv; run signoff first")
-        rows, typical = read_table(table), typical_values(csv_path)
+        rows = read_table(table, row_names(os.path.join("signoff", f"{name}.toml")))
+        typical = typical_values(csv_path)
         for row, entry in rows.items():
             at_tt = typical.get(row)
             shown = f"{pick(at_tt, entry['limit']):.4g}" if at_tt else "not run"

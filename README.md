@@ -30,7 +30,7 @@ simulated in ngspice, and the control logic is SystemVerilog co-simulated throug
 | Command | What it does |
 |---|---|
 | `make sim` | builds the logic model and runs the whole converter at tt, printing the codes of the eight DC inputs, their fit error and the supply power |
-| `make test` | what CI runs: builds the logic model, runs the Icarus logic tests and the Python tests, then `signoff run signoff/adc.toml`, and prints the open items |
+| `make test` | what CI runs: builds the logic model, runs the Icarus logic tests and the Python tests, then `signoff run signoff/adc.toml` and `signoff run signoff/review.toml`, and prints the open items |
 
 `.ci/run` installs what these need (Python packages from requirements.txt, make and a C++ compiler if
 missing) and calls `make test`.
@@ -38,7 +38,18 @@ missing) and calls `make test`.
 The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Python 3 and
 `signoff`, the sign-off command. signoff judges every figure of the specification against the locked
 rows in signoff/adc.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+signoff/review.toml holds the project's own rows for the cases of the design review (doc/design_review.rst),
+judged by the same command.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
+
+## Run time
+
+The whole-converter deck (benches/adc_dc.sp) starts from its operating point and runs 129.75 clocks: reset,
+a 4-clock wait, one calibration pair of two 16-clock frames and eight conversions. In the signoff sim runs
+of 2026-12-25, with three corners side by side, it took 802 s at ss_cold (about 68 s per 11-clock
+conversion), 807 s at ss_hot and 1031 s at ff_cold, and 879 s at tt with other simulations running. The
+time goes into about 410 accepted time points per clock, set by the switching edges, not by the error
+tolerance (a larger trtol changes nothing). CI prints the time of each converter run and its own wall time.
 
 ## Ports
 
