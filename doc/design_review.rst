@@ -38,7 +38,7 @@ Findings on the plan
      - Every mode level passes a latch transparent in phi2 and, for phi2 switches, a second one
        transparent in phi1; the logic issues each clock's levels in the middle of the clock before.
      - Review rows clock0_transfer, cal_dac_step and mode_order from the whole-converter run at tt, and
-       driver_gates at every corner. cal_dac_step is missed (see below).
+       driver_gates at every corner.
    * - R4
      - Mid-rail transmission gates are nearly off at ss_cold.
      - costs a row
@@ -118,3 +118,18 @@ Cases from the second reading
      - Two latches in series for phi2 levels (phi2-transparent, then phi1-transparent), fed one clock
        early; the phi2 non-overlap gap separates them.
      - Review rows driver_gates and mode_order.
+
+Status
+------
+
+In the CI run of the README's results table (.ci/run on a fresh clone of commit cd33ac4, 2026-12-25),
+every row of the review configuration is met on the schematic, and signoff ends that configuration with
+SIGNOFF PASS. The whole-converter figures of R3 come from one run at tt: the clock-0 transfer is within
+0.22 mV of the sampled input, the two r1 of the calibration pair differ from VREFP − VREFN by 0.32 mV,
+and the first switch closes 4.0 ns after phi1 falls. The review also names ss_cold and ff_cold for these,
+and the converter runs of the specification's configuration in the same CI run print the same figures at
+every corner without judging them: at most 0.29 mV, 0.45 mV and at least 2.9 ns, all at ff_cold.
+
+R5, R6 and R7 have no run yet. Their tests come with the calibration logic and the Python model, which
+are on the pending list. The second-strobe hardware of R6 is built and exercised by the comparator and
+drivers benches. R9's figures are in the README's run-time section.

@@ -74,5 +74,5 @@ pair 0.95 mV short of VREFP − VREFN at tt (signoff sim adc_dc, 2026-12-25), ag
 The shortfall was the closed-loop gain error of the amplify configuration. An operating-point analysis of
 the amplifier alone gave 65 dB of DC gain at mid-swing, below the plan's 70 dB, because the PMOS and NMOS
 cascodes at L = 0.5 µm had an intrinsic gain of about 50. Both cascodes are now at L = 1 µm with twice
-the width, which gives 71 dB at tt. The loop bench still gives 77.7° in the fastest differential
+the width, which gives 71 dB at tt. In signoff sim at tt (2026-12-25) the loop bench still gives 77.7° in the fastest differential
 configuration and the settling error stays under 1 µV at tt.

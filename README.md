@@ -23,6 +23,49 @@ simulated in ngspice, and the control logic is SystemVerilog co-simulated throug
 ## Results
 
 <!-- results table: written by tools/results_table.py -->
+
+From .ci/run on a fresh clone of commit cd33ac4 on 2026-12-25 (wall time 905 s). Every figure comes from the schematic (no block is drawn yet).
+
+| Configuration | Row | Limit | At tt | Worst | Where | Status |
+|---|---|---|---|---|---|---|
+| adc | power | at most 300 uW | 165.1 | 165.12 | tt | met on the schematic |
+| adc | dc_fit_tt | at most 3 LSB | 0.3929 | 0.39286 | tt | met on the schematic |
+| adc | dc_fit | at most 3 LSB | 0.3929 | 0.40476 | ff_cold | met on the schematic |
+| adc | settling | at most 0.78 mV | 0.0007 | 0.0204 | ss_hot | met on the schematic |
+| adc | dm_phase_margin | at least 60 deg | 77.73 | 76.78 | ff_cold | met on the schematic |
+| adc | cm_phase_margin | at least 50 deg | 56.02 | 54.94 | ff_cold | met on the schematic |
+| adc | cm_bandwidth | at least 1 | 0.2458 | 0.2079 | ss_cold | missed on the schematic (stretch) |
+| adc | cm_error | at most 15 mV | 6.455 | 8.2009 | ss_cold sample 5 | met on the schematic |
+| adc | startup | at most 10 us | 2.469 | 2.9188 | ss_hot | met on the schematic |
+| adc | model_sndr | at least 56 dB | not run |  |  | not measured |
+| adc | model_sndr_stretch | at least 59 dB | not run |  |  | not measured (stretch) |
+| adc | model_dnl | at most 0.5 LSB | not run |  |  | not measured |
+| adc | model_inl | at most 1 LSB | not run |  |  | not measured |
+| adc | model_agreement | at most 1 LSB | not run |  |  | not measured |
+| adc | logic_bench | at most 0 | not run |  |  | not measured |
+| adc | logic_reset | at most 0 | 0 | 0 | tt | met |
+| adc | logic_setup_slack | at least 0 ns | not run |  |  | not measured |
+| adc | logic_hold_slack | at least 0 ns | not run |  |  | not measured |
+| adc | logic_route | at most 0 | not run |  |  | not measured |
+| review | follower_slope | at most 3 % | 0.9602 | 1.1129 | ff_cold | met on the schematic |
+| review | dda_headroom | at least 0.25 V | 0.6019 | 0.39723 | ss_cold | met on the schematic |
+| review | cm_inject | at most 1.5 mV | 0.1385 | 0.164 | ss_hot | met on the schematic |
+| review | cm_skew | at most 1 mV | 0.1284 | 0.15444 | ss_hot | met on the schematic |
+| review | clock0_transfer | at most 1 mV | 0.2197 | 0.21971 | tt | met on the schematic |
+| review | cal_dac_step | at most 0.5 mV | 0.3178 | 0.31775 | tt | met on the schematic |
+| review | mode_order | at least 0 ns | 4.018 | 4.0178 | tt | met on the schematic |
+| review | ron_transmission_gate | at most 5 kOhm | 1.894 | 3.8598 | ss_cold | met |
+| review | ron_summing_node | at most 5 kOhm | 1.574 | 4.5952 | ss_cold | met |
+| review | ron_vcm | at most 5 kOhm | 1.574 | 4.5952 | ss_cold | met |
+| review | ron_vrefp | at most 5 kOhm | 1.741 | 2.1346 | ss_hot | met |
+| review | ron_vrefn | at most 5 kOhm | 0.818 | 1.3319 | ss_hot | met |
+| review | late_input_sample | at most 0.1 LSB | 0.01034 | 0.012026 | ss_cold | met on the schematic |
+| review | reset_settled | at most 0.2 mV | 8.382e-05 | 0.00010443 | ss_hot | met on the schematic |
+| review | comparator_latches | at most 0 | 0 | 0 | tt | met on the schematic |
+| review | driver_gates | at most 0 | 0 | 0 | tt | met on the schematic |
+| review | gap_12 | at least 1 ns | 3.958 | 2.7935 | ff_cold | met on the schematic |
+| review | gap_21 | at least 1 ns | 3.958 | 2.7934 | ff_cold | met on the schematic |
+
 <!-- end of results table -->
 
 ## Commands
@@ -45,11 +88,12 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending with
 ## Run time
 
 The whole-converter deck (benches/adc_dc.sp) starts from its operating point and runs 129.75 clocks: reset,
-a 4-clock wait, one calibration pair of two 16-clock frames and eight conversions. In the signoff sim runs
-of 2026-12-25, with three corners side by side, it took 802 s at ss_cold (about 68 s per 11-clock
-conversion), 807 s at ss_hot and 1031 s at ff_cold, and 879 s at tt with other simulations running. The
-time goes into about 410 accepted time points per clock, set by the switching edges, not by the error
-tolerance (a larger trtol changes nothing). CI prints the time of each converter run and its own wall time.
+a 4-clock wait, one calibration pair of two 16-clock frames and eight conversions. In the CI run of the
+results table, with both configurations side by side on 8 cores, it took 652 s at ss_cold (about 55 s per
+11-clock conversion), 657 s at ss_hot, 682 s at tt and 890 s at ff_cold, and all of CI took 905 s. The
+ff_cold run is close to the budget of 15 minutes a run, and in an earlier signoff sim with three corners
+beside other simulations it took 1031 s. The time goes into about 410 accepted time points per clock,
+set by the switching edges rather than by the error tolerance (a larger trtol changes nothing).
 
 ## Ports
 
