@@ -81,9 +81,9 @@ missing) and calls `make test`.
 The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Python 3 and
 `signoff`, the sign-off command. signoff judges every figure of the specification against the locked
 rows in signoff/adc.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-signoff/review.toml holds the project's own rows for the cases of the design review (doc/design_review.rst),
-judged by the same command.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. The same
+command judges signoff/review.toml, which holds the project's own rows for the cases of the design review
+(doc/design_review.rst).
 
 ## Run time
 
