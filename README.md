@@ -90,9 +90,10 @@ command judges signoff/review.toml, which holds the project's own rows for the c
 The whole-converter deck (benches/adc_dc.sp) starts from its operating point and runs 129.75 clocks: reset,
 a 4-clock wait, one calibration pair of two 16-clock frames and eight conversions. In the CI run of the
 results table, with both configurations side by side on 8 cores, it took 652 s at ss_cold (about 55 s per
-11-clock conversion), 657 s at ss_hot, 682 s at tt and 890 s at ff_cold, and all of CI took 905 s. The
-ff_cold run is close to the budget of 15 minutes a run, and in an earlier signoff sim with three corners
-beside other simulations it took 1031 s. The time goes into about 410 accepted time points per clock,
+11-clock conversion), 657 s at ss_hot, 682 s at tt and 890 s at ff_cold, and all of CI took 905 s. A
+second CI run of commit db613b3 gave the same figures but took 754 s at ss_cold and tt, 759 s at ss_hot
+and 1015 s at ff_cold (1031 s for all of CI), so the ff_cold run does not hold the budget of 15 minutes
+a run on a shared machine. The time goes into about 410 accepted time points per clock,
 set by the switching edges rather than by the error tolerance (a larger trtol changes nothing).
 
 ## Ports
