@@ -61,6 +61,10 @@ Rinn inn_source inn 1k
 
 XADC vdd 0 inp inn vcm vrefp vrefn ibias clk rst_n en dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 cal_done adc
 
+* KLU instead of the default sparse solver saves about a fifth of the run
+* time, at the same time points.
+.option klu
+
 .tran 10n {tstop}
 
 .control

@@ -93,8 +93,10 @@ results table, with both configurations side by side on 8 cores, it took 652 s a
 11-clock conversion), 657 s at ss_hot, 682 s at tt and 890 s at ff_cold, and all of CI took 905 s. A
 second CI run of commit db613b3 gave the same figures but took 754 s at ss_cold and tt, 759 s at ss_hot
 and 1015 s at ff_cold (1031 s for all of CI), so the ff_cold run does not hold the budget of 15 minutes
-a run on a shared machine. The time goes into about 410 accepted time points per clock,
-set by the switching edges rather than by the error tolerance (a larger trtol changes nothing).
+a run on a shared machine. The time goes into about 410 accepted time points per clock.
+While XSPICE devices are present ngspice holds trtol at 1. Setting it back to 7 (option xtrtol) removed
+a third of the time points but made the run slower, so the deck keeps trtol at 1 and uses the KLU
+solver instead, which saved about a fifth of the time in a 24-clock trial at ff_cold.
 
 ## Ports
 
