@@ -23,8 +23,8 @@ def row_names(configuration):
             data = tomllib.load(handle)
         for spec in data.get("spec", []):
             names[spec.get("about", spec["name"])] = spec["name"]
-        if "include" in data:
-            files.append(data["include"])
+        included = data.get("include", [])
+        files += [included] if isinstance(included, str) else included
     return names
 
 
