@@ -12,7 +12,7 @@ READ_AHEAD = 0.5e-9
 
 
 def sample_clocks(columns, vdd):
-    """(phi1 fall ending the sampling, is a calibration frame, input in V) of every frame."""
+    """(phi1 fall ending the sampling, is a calibration frame, input in V, clock length) of every frame."""
     times = columns["time"]
     rises, falls = crossings(times, columns["samp"], vdd / 2)
     pulses = [(rise, min(fall for fall in falls if fall > rise)) for rise in rises if any(fall > rise for fall in falls)]
