@@ -122,13 +122,13 @@ Cases from the second reading
 Status
 ------
 
-In the CI run of the README's results table (.ci/run on a fresh clone of commit cd33ac4, 2026-12-25),
+In the CI run of the README's results table (.ci/run on a fresh clone of commit 8a1fc4b, 2026-12-25),
 every row of the review configuration is met on the schematic, and signoff ends that configuration with
 SIGNOFF PASS. The whole-converter figures of R3 come from one run at tt: the clock-0 transfer is within
-0.22 mV of the sampled input, the two r1 of the calibration pair differ from VREFP − VREFN by 0.32 mV,
-and the first switch closes 4.0 ns after phi1 falls. The review also names ss_cold and ff_cold for these,
-and the converter runs of the specification's configuration in the same CI run print the same figures at
-every corner without judging them: at most 0.29 mV, 0.45 mV and at least 2.9 ns, all at ff_cold.
+0.23 mV of the sampled input, the two r1 of the calibration pair differ from VREFP − VREFN by 0.33 mV,
+and the first switch closes 4.0 ns after phi1 falls. The review also names ss_cold and ff_cold for these.
+The converter runs of the specification's configuration in the same CI run print the same figures at
+every corner without judging them: at most 0.26 mV, 0.45 mV and at least 2.9 ns, all at ff_cold.
 
 R5, R6 and R7 have no run yet. Their tests come with the calibration logic and the Python model, which
 are on the pending list. The second-strobe hardware of R6 is built and exercised by the comparator and

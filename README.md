@@ -24,7 +24,7 @@ simulated in ngspice, and the control logic is SystemVerilog co-simulated throug
 
 <!-- results table: written by tools/results_table.py -->
 
-From .ci/run on a fresh clone of commit cd33ac4 on 2026-12-25 (wall time 905 s). Every figure comes from the schematic (no block is drawn yet).
+From .ci/run on a fresh clone of commit 8a1fc4b on 2026-12-25 (wall time 827 s). Every figure comes from the schematic (no block is drawn yet).
 
 | Configuration | Row | Limit | At tt | Worst | Where | Status |
 |---|---|---|---|---|---|---|
@@ -51,9 +51,9 @@ From .ci/run on a fresh clone of commit cd33ac4 on 2026-12-25 (wall time 905 s).
 | review | dda_headroom | at least 0.25 V | 0.6019 | 0.39723 | ss_cold | met on the schematic |
 | review | cm_inject | at most 1.5 mV | 0.1385 | 0.164 | ss_hot | met on the schematic |
 | review | cm_skew | at most 1 mV | 0.1284 | 0.15444 | ss_hot | met on the schematic |
-| review | clock0_transfer | at most 1 mV | 0.2197 | 0.21971 | tt | met on the schematic |
-| review | cal_dac_step | at most 0.5 mV | 0.3178 | 0.31775 | tt | met on the schematic |
-| review | mode_order | at least 0 ns | 4.018 | 4.0178 | tt | met on the schematic |
+| review | clock0_transfer | at most 1 mV | 0.2263 | 0.2263 | tt | met on the schematic |
+| review | cal_dac_step | at most 0.5 mV | 0.3289 | 0.32893 | tt | met on the schematic |
+| review | mode_order | at least 0 ns | 4.018 | 4.018 | tt | met on the schematic |
 | review | ron_transmission_gate | at most 5 kOhm | 1.894 | 3.8598 | ss_cold | met |
 | review | ron_summing_node | at most 5 kOhm | 1.574 | 4.5952 | ss_cold | met |
 | review | ron_vcm | at most 5 kOhm | 1.574 | 4.5952 | ss_cold | met |
@@ -89,14 +89,12 @@ command judges signoff/review.toml, which holds the project's own rows for the c
 
 The whole-converter deck (benches/adc_dc.sp) starts from its operating point and runs 129.75 clocks: reset,
 a 4-clock wait, one calibration pair of two 16-clock frames and eight conversions. In the CI run of the
-results table, with both configurations side by side on 8 cores, it took 652 s at ss_cold (about 55 s per
-11-clock conversion), 657 s at ss_hot, 682 s at tt and 890 s at ff_cold, and all of CI took 905 s. A
-second CI run of commit db613b3 gave the same figures but took 754 s at ss_cold and tt, 759 s at ss_hot
-and 1015 s at ff_cold (1031 s for all of CI), so the ff_cold run does not hold the budget of 15 minutes
-a run on a shared machine. The time goes into about 410 accepted time points per clock.
-While XSPICE devices are present ngspice holds trtol at 1. Setting it back to 7 (option xtrtol) removed
-a third of the time points but made the run slower, so the deck keeps trtol at 1 and uses the KLU
-solver instead, which saved about a fifth of the time in a 24-clock trial at ff_cold.
+results table, with both configurations side by side on 8 cores, it took 615 s at ss_cold (about 52 s per
+11-clock conversion), 618 s at ss_hot, 612 s at tt and 809 s at ff_cold, and all of CI took 827 s. The
+time goes into about 410 accepted time points per clock. While XSPICE devices are present ngspice holds
+trtol at 1. Setting it back to 7 (option xtrtol) removed a third of the time points but made the run
+slower, so the deck keeps trtol at 1 and uses the KLU solver instead. Before that change the ff_cold run
+took 890 to 1015 s in three CI runs of 2026-12-25, over the budget of 15 minutes a run.
 
 ## Ports
 
