@@ -179,6 +179,12 @@ set filetype=ascii
 op
 print v(op_ca) v(on_ca) v(ap_da) v(an_da) v(op_cr) v(ap_dr) v(vtc_ca) v(vpf_ca)
 
+* gm of the fast-path PMOS sources, for the fast transconductance
+let gm_fast_p = @m.xo_ca.xm7.msky130_fd_pr__pfet_01v8[gm]
+let gm_fast_n = @m.xo_ca.xm8.msky130_fd_pr__pfet_01v8[gm]
+set gm_fast_p = "$&gm_fast_p"
+set gm_fast_n = "$&gm_fast_n"
+
 * dm volt injection
 alter @vvp_da[acmag]=1
 alter @vvn_da[acmag]=1
@@ -254,6 +260,13 @@ let i_unity = (i(vvp_cu)+i(vvn_cu))/2
 let v_reset = (v(op_cr)+v(on_cr))/2
 let i_reset = (i(vvp_cr)+i(vvn_cr))/2
 wrdata loop_cm_volt.txt v_amplify i_amplify v_transfer i_transfer v_unity i_unity v_reset i_reset
+
+* fast path in amplify: sensed output level and the PMOS source gate
+let v_sense = (v(sp_ca) + v(sn_ca))/2
+let v_vpf = v(vpf_ca)
+let gm_p = 0*v_sense + $gm_fast_p
+let gm_n = 0*v_sense + $gm_fast_n
+wrdata loop_fast.txt v_sense v_vpf gm_p gm_n
 alter @vvp_ca[acmag]=0
 alter @vvn_ca[acmag]=0
 alter @vvp_ct[acmag]=0

@@ -64,25 +64,30 @@ XC4 vtc vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 * Fast pairs on tails of their own. Taking the fast current from halves of
 * the exact pairs would let the split ratio, which differs from pair to pair,
 * act as a tail mismatch on the exact path.
-XD1 tail_c ibp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=1 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XD2 tail_d ibp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=1 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XD4 fast mid_p tail_c vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XD9 dump mid_c tail_c vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XD7 fast mid_n tail_d vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XD10 dump mid_c tail_d vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XD1 tail_c ibp vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.5 nf=3 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XD2 tail_d ibp vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1.5 nf=3 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* fast pairs near weak inversion, for 60 uS per side at ss_hot
+XD4 fast mid_p tail_c vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XD9 dump mid_c tail_c vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XD7 fast mid_n tail_d vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XD10 dump mid_c tail_d vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * reference halves into a copy of the fast diode, for equal drain levels
 XK8 dump dump vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* fast path: fast pair current x4, less 3.6 uA, into the PMOS source diode
-* XK6 is sized for 3.6 uA rather than 4.3 uA. The controlled tail of the OTA
-* then idles near 18 uA at tt and 15 uA at ff_cold, at least 2.5 sigma of
-* mismatch above cut-off.
+* fast path: fast pair current x4, less 4.7 uA, into the PMOS source diode
+* XK6 is seven fingers of the ibp unit against three in each fast tail. The
+* controlled tail of the OTA then idles at 13 to 16 uA over the corners, about
+* four sigma of mismatch above cut-off.
 XK1 fast fast vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XK2 vpf fast vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XK3 vpf fast vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XK4 vpf fast vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XK5 vpf fast vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XK6 vpf ibp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XK7 vpf vpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XK6 vpf ibp vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=1.5 nf=7 ad=6.09 as=6.09 pd=42.58 ps=42.58
+
+* vpf diode, 2 um fingers like XM7 and XM8, so that the small gate area keeps
+* the vpf pole clear of the common-mode crossover
+XK7 vpf vpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends cmfb

@@ -3,7 +3,8 @@
 The loop bench breaks each loop with a series voltage source and a shunt
 current source and runs one ac analysis for each. This module combines the
 two runs into the return ratio, finds its unity-gain frequency and phase
-margin in every configuration, and prints the worst case.
+margin in every configuration, and prints the worst case. It also prints the
+transconductance of the fast CMFB path.
 """
 
 import math
@@ -102,6 +103,31 @@ def loop_figures(directory):
     return result
 
 
+def fast_transconductance(directory):
+    """Fast CMFB path transconductance of each side, in siemens.
+
+    This is the drop of each side's fast PMOS source current per volt of rise
+    in the sensed output level, at the lowest frequency: the source's gm times
+    the move of its gate vpf over the move of the sensed level. It comes out
+    negative when the path feeds back with the wrong sign.
+    """
+    freq, vectors = read_probe(os.path.join(directory, "loop_fast.txt"))
+    for name in ("v_sense", "v_vpf", "gm_p", "gm_n"):
+        if name not in vectors:
+            raise LoopError(f"fast-path data lacks {name}")
+    sense = vectors["v_sense"][0]
+    if abs(sense) == 0:
+        raise LoopError("fast-path data has no sensed-level move")
+    ratio = (vectors["v_vpf"][0] / sense).real
+    result = {}
+    for side in ("p", "n"):
+        gm = vectors[f"gm_{side}"][0].real
+        if not gm > 0:
+            raise LoopError(f"fast-path source gm of side {side} is not positive")
+        result[side] = gm * ratio
+    return result
+
+
 def summary(result):
     """The figures printed for the bench: worst margins and the bandwidth ratio."""
     dm_pm = min(result[("dm", c)][1] for c in CONFIGS)
@@ -115,12 +141,16 @@ def main():
     try:
         result = loop_figures(directory)
         figures = summary(result)
+        fast = fast_transconductance(directory)
     except LoopError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
+    figures["fast_gm_us"] = 1e6 * min(fast.values())
     for (loop, config), (ugf, pm) in sorted(result.items()):
         print(f"{loop}_ugf_{config}_mhz = {ugf / 1e6:.4g}")
         print(f"{loop}_pm_{config}_deg = {pm:.4g}")
+    for side, gm in sorted(fast.items()):
+        print(f"fast_gm_{side}_us = {1e6 * gm:.4g}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -59,8 +59,17 @@ def write(path, columns):
             handle.write(" ".join(f"{x:.10e}" for x in row) + "\n")
 
 
+def write_fast(directory, ratio=0.4, gm_p=150e-6, gm_n=150e-6):
+    """Fast-path file: vpf moves by ratio times the sensed level."""
+    sense = np.full(FREQ.size, 2e-4 - 1e-5j) * (1 + 0.1 * FREQ / FREQ[-1])
+    flat = np.ones(FREQ.size, dtype=complex)
+    write(os.path.join(directory, "loop_fast.txt"),
+          [("v_sense", sense), ("v_vpf", ratio * sense), ("gm_p", gm_p * flat), ("gm_n", gm_n * flat)])
+
+
 def write_case(directory, second_poles):
     """Probe files for both loops; second_poles maps (loop, config) to pole 2."""
+    write_fast(directory)
     for name in loop.LOOPS:
         volt, curr = [], []
         for config in loop.CONFIGS:
@@ -128,6 +137,53 @@ def test_worst_configuration_is_reported(tmp_path, slow):
     fast_ugf = exact_margin(1e3, 1e4, 1e8)[0]
     ratio = min(exact_margin(1e3, 1e4, 1.5e7)[0] / fast_ugf, fast_ugf / exact_margin(1e3, 1e4, 1e7)[0])
     assert figures["cm_over_dm_ugf"] == pytest.approx(ratio, rel=0.02)
+
+
+def test_fast_transconductance_known(tmp_path):
+    write_fast(tmp_path, ratio=0.4, gm_p=150e-6, gm_n=150e-6)
+    fast = loop.fast_transconductance(str(tmp_path))
+    assert fast["p"] == pytest.approx(60e-6, rel=1e-6)
+    assert fast["n"] == pytest.approx(60e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("gm_p, gm_n", [(150e-6, 75e-6), (75e-6, 150e-6)])
+def test_fast_transconductance_weaker_side_is_printed(tmp_path, gm_p, gm_n):
+    write_case(tmp_path, uniform(2e7))
+    write_fast(tmp_path, ratio=0.4, gm_p=gm_p, gm_n=gm_n)
+    done = run_main(tmp_path)
+    assert done.returncode == 0
+    assert "fast_gm_us = 30\n" in done.stdout
+    assert "fast_gm_p_us = " in done.stdout and "fast_gm_n_us = " in done.stdout
+
+
+def test_fast_transconductance_wrong_sign_is_negative(tmp_path):
+    write_fast(tmp_path, ratio=-0.4)
+    fast = loop.fast_transconductance(str(tmp_path))
+    assert fast["p"] == pytest.approx(-60e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_gm", "zero_gm", "no_move"])
+def test_fast_transconductance_bad_data_fails(tmp_path, damage):
+    write_case(tmp_path, uniform(2e7))
+    path = tmp_path / "loop_fast.txt"
+    if damage == "missing":
+        os.remove(path)
+    elif damage == "no_gm":
+        lines = path.read_text().splitlines()
+        lines = [" ".join(line.split()[:-2]) for line in lines]
+        path.write_text("\n".join(lines) + "\n")
+    elif damage == "zero_gm":
+        write_fast(tmp_path, gm_n=0)
+    else:
+        write_fast(tmp_path, ratio=0)
+        lines = path.read_text().splitlines()
+        rows = [line.split() for line in lines[1:]]
+        for row in rows:
+            row[1] = row[2] = "0"
+        path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    done = run_main(tmp_path)
+    assert done.returncode != 0
+    assert " = " not in done.stdout
 
 
 def run_main(directory):
