@@ -63,6 +63,10 @@ XADC vdd 0 inp inn vcm vrefp vrefn ibias clk rst_n en dout0 dout1 dout2 dout3 do
 
 * KLU instead of the default sparse solver saves about a fifth of the run
 * time, at the same time points.
+* The logic's code models make ngspice lower trtol from 7 to 1, and the deck
+* keeps it there. At 7 the phase edges, which an RC ramp sets off inside the
+* phase generator, were crossed in single steps of nearly 1 ns, and the
+* coupling flipped driver latches.
 .option klu
 
 .tran 10n {tstop}
@@ -74,6 +78,7 @@ save xadc.samp xadc.cal cal_done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 save xadc.xch.p1 xadc.xch.p2e xadc.xch.vop xadc.xch.von vrefp vrefn
 save xadc.xch.tv xadc.xch.tx xadc.xch.bi xadc.xch.bt xadc.xch.bso xadc.xch.bfo xadc.xch.dnp xadc.xch.dnn xadc.xch.dz xadc.xch.bfc xadc.xch.hv xadc.xch.hx xadc.xch.xo xadc.xch.dpp_b xadc.xch.dpn_b
 run
+rusage time totiter accept rejected
 let samp = xadc.samp
 let cal = xadc.cal
 let vsup = vsup#branch

@@ -1,7 +1,11 @@
-"""Mode-change figures of the whole-converter run: clock-0 transfer, calibration DAC step, gate order."""
+"""Mode-change figures of a channel run: clock-0 transfer, calibration DAC step, gate order."""
+
+import os
+import sys
 
 from measure.codes import crossings, level_at, value_at
 from measure.fit import MeasureError
+from measure.wrdata import read_columns
 
 # switch gates that close on a rising level, and those that close on a falling one
 CLOSE_HIGH = ["tv", "tx", "bi", "bt", "bso", "bfo", "dnp", "dnn", "dz", "bfc", "hv", "hx", "xo"]
@@ -91,3 +95,20 @@ def mode_figures(columns, vdd):
         "cal_step_error_mv": 1000 * abs(step_error),
         "mode_delay_ns": 1e9 * min(delays),
     }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        result = mode_figures(read_columns(os.path.join(folder, "modes.txt")), vdd)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"modes: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
