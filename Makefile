@@ -5,21 +5,22 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 HALF := $(shell echo $$(( ($(JOBS) + 1) / 2 )))
 
-.PHONY: all sim test pytest signoff-adc signoff-review clean
-all: logic
+.PHONY: all sim test pytest signoff-adc signoff-review signoff-ota-core clean
+all: logic layout
 
 include mk/logic.mk
+include mk/layout.mk
 
-sim: logic
+sim: logic layout
 	$(SIGNOFF) sim signoff/adc.toml adc_dc --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The two configurations run side by side, each on half the cores, so that
-# their whole-converter runs start together.
-test: logic logic-test pytest
-	$(MAKE) -j2 --output-sync=target signoff-adc signoff-review
+# The converter's configuration takes half the cores for its four
+# whole-converter runs; the review and the drawn core share the rest.
+test: logic layout logic-test pytest
+	$(MAKE) -j3 --output-sync=target signoff-adc signoff-review signoff-ota-core
 	cat signoff/pending
 
 signoff-adc:
@@ -27,6 +28,9 @@ signoff-adc:
 
 signoff-review:
 	$(SIGNOFF) run signoff/review.toml -j $(HALF)
+
+signoff-ota-core:
+	$(SIGNOFF) run signoff/ota_core.toml -j 1
 
 clean:
 	rm -rf build

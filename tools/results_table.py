@@ -10,9 +10,12 @@ import re
 import sys
 import tomllib
 
-CONFIGURATIONS = ["adc", "review"]
+CONFIGURATIONS = ["adc", "review", "ota_core"]
 START = "<!-- results table: written by tools/results_table.py -->"
 END = "<!-- end of results table -->"
+SOURCES = ("Status says where each figure comes from. ota_core is drawn, and every bench that instantiates it "
+           "simulates its extracted netlist; the common-mode configurations of the loop bench and the tail bench "
+           "instantiate its two halves, which stay schematic, and every other block is schematic.")
 
 
 def row_names(configuration):
@@ -59,7 +62,7 @@ def pick(values, limit):
 
 
 def lines(build, label):
-    out = [START, "", f"From {label}. Every figure comes from the schematic (no block is drawn yet).", "",
+    out = [START, "", f"From {label}. {SOURCES}", "",
            "| Configuration | Row | Limit | At tt | Worst | Where | Status |", "|---|---|---|---|---|---|---|"]
     for name in CONFIGURATIONS:
         folder = os.path.join(build, "signoff", name, "spec")
