@@ -11,12 +11,15 @@ Sampling of a late input step, and the summing node in the unity-gain reset befo
 * in about 30 ns. A transmission gate that is off at mid-rail takes several
 * times longer.
 .param step_lead = 30n
-.param step_end = {first + 5.5*tclk - step_lead}
+.param step_end = {first + 4.5*tclk - step_lead}
 
-* The frozen copy keeps its clock high from the middle of clock 5 phase 1, so it
-* stays in the reset of clock 0 and gives the settled summing node.
-.param freeze = {first + 5.25*tclk}
-.param tstop = {first + 6.75*tclk}
+* The frozen copy keeps its clock high from the middle of clock 4 phase 1, so it
+* stays in the reset of clock 0 and gives the settled summing node. The clocked
+* copy is held the same way one clock later, once its last measured edge has
+* passed, so that the rest of the run has no edges.
+.param freeze = {first + 4.25*tclk}
+.param hold = {first + 5.25*tclk}
+.param tstop = {first + 5.75*tclk}
 .csparam tclk = {tclk}
 .csparam first = {first}
 .csparam tstop = {tstop}
@@ -45,31 +48,32 @@ Vrefp vrefp_source 0 1.3
 Vrefn vrefn_source 0 0.5
 Vcm vcm_source 0 {vcm0}
 
-* 2.75 MHz clock with 1 ns edges, and its frozen copy
+* 2.75 MHz clock with 1 ns edges, its held copy and its frozen copy
 Vclk clk_source 0 pulse(0 {vdd} {first} 1n 1n {tclk/2-1n} {tclk})
+Bheld held_source 0 v = time < {hold} ? v(clk_source) : {vdd}
 Bfrozen frozen_source 0 v = time < {freeze} ? v(clk_source) : {vdd}
 
 * Mode levels change 10 ns after CLK falls and describe the next clock:
-* 0 and 1 last, 2 samp, 3 amp, 4 last, 5 samp, 6 amp. Clock 5 is the measured
+* 0 last, 1 samp, 2 amp, 3 last, 4 samp, 5 amp. Clock 4 is the measured
 * clock 0 of a frame.
-* Clocks 2 to 4 leave a residue of 0.64 V in CH at the end of a frame, so the
-* reset of clock 4 phase 2 and clock 5 phase 1 starts from a large step.
-Vsamp samp 0 pwl(0 0 {first+1.5*tclk+10n} 0 {first+1.5*tclk+11n} {vdd} {first+2.5*tclk+10n} {vdd} {first+2.5*tclk+11n} 0
-+ {first+4.5*tclk+10n} 0 {first+4.5*tclk+11n} {vdd} {first+5.5*tclk+10n} {vdd} {first+5.5*tclk+11n} 0)
-Vamp amp 0 pwl(0 0 {first+2.5*tclk+10n} 0 {first+2.5*tclk+11n} {vdd} {first+3.5*tclk+10n} {vdd} {first+3.5*tclk+11n} 0
-+ {first+5.5*tclk+10n} 0 {first+5.5*tclk+11n} {vdd})
-Vlast last 0 pwl(0 {vdd} {first+1.5*tclk+10n} {vdd} {first+1.5*tclk+11n} 0 {first+3.5*tclk+10n} 0 {first+3.5*tclk+11n} {vdd}
-+ {first+4.5*tclk+10n} {vdd} {first+4.5*tclk+11n} 0)
+* Clocks 1 to 3 leave a residue of 0.64 V in CH at the end of a frame, so the
+* reset of clock 3 phase 2 and clock 4 phase 1 starts from a large step.
+Vsamp samp 0 pwl(0 0 {first+0.5*tclk+10n} 0 {first+0.5*tclk+11n} {vdd} {first+1.5*tclk+10n} {vdd} {first+1.5*tclk+11n} 0
++ {first+3.5*tclk+10n} 0 {first+3.5*tclk+11n} {vdd} {first+4.5*tclk+10n} {vdd} {first+4.5*tclk+11n} 0)
+Vamp amp 0 pwl(0 0 {first+1.5*tclk+10n} 0 {first+1.5*tclk+11n} {vdd} {first+2.5*tclk+10n} {vdd} {first+2.5*tclk+11n} 0
++ {first+4.5*tclk+10n} 0 {first+4.5*tclk+11n} {vdd})
+Vlast last 0 pwl(0 {vdd} {first+0.5*tclk+10n} {vdd} {first+0.5*tclk+11n} 0 {first+2.5*tclk+10n} 0 {first+2.5*tclk+11n} {vdd}
++ {first+3.5*tclk+10n} {vdd} {first+3.5*tclk+11n} 0)
 Vcal cal 0 0
 Vfrc frc 0 0
 Vfp fp 0 0
 
-* inputs 0.72 V apart for clock 2, then both at VCM until the late step
-Vinp inp_source 0 pwl(0 {vcm0+0.36} {first+3.25*tclk} {vcm0+0.36} {first+3.25*tclk+1n} {vcm0}
+* inputs 0.72 V apart for clock 1, then both at VCM until the late step
+Vinp inp_source 0 pwl(0 {vcm0+0.36} {first+2.25*tclk} {vcm0+0.36} {first+2.25*tclk+1n} {vcm0}
 + {step_end-1n} {vcm0} {step_end} {vcm0+0.05})
-Vinn inn_source 0 pwl(0 {vcm0-0.36} {first+3.25*tclk} {vcm0-0.36} {first+3.25*tclk+1n} {vcm0})
+Vinn inn_source 0 pwl(0 {vcm0-0.36} {first+2.25*tclk} {vcm0-0.36} {first+2.25*tclk+1n} {vcm0})
 
-Xclocked vdd clk_source inp_source inn_source vrefp_source vrefn_source vcm_source samp cal amp last frc fp channel_copy
+Xclocked vdd held_source inp_source inn_source vrefp_source vrefn_source vcm_source samp cal amp last frc fp channel_copy
 Xfrozen vdd frozen_source inp_source inn_source vrefp_source vrefn_source vcm_source samp cal amp last frc fp channel_copy
 
 .tran 0.2n {tstop} 0 1n
@@ -85,26 +89,26 @@ let lsb = 1.6/1024
 let output = v(xclocked.xch.vop) - v(xclocked.xch.von)
 let summing = v(xfrozen.xch.xp) - v(xfrozen.xch.xn)
 let across_cs = v(xclocked.xch.xmdac.xp.bs) - v(xclocked.xch.xmdac.xp.t) - v(xclocked.xch.xmdac.xn.bs) + v(xclocked.xch.xmdac.xn.t)
+let clock3 = first + 3*tclk
 let clock4 = first + 4*tclk
 let clock5 = first + 5*tclk
-let clock6 = first + 6*tclk
 
 * Every measure starts from a value it cannot return, and a miss stops the run.
 let misses = 0
 
-* edges of clock 5
+* edges of clock 4
 let t_p1e = -1
 let t_p2e = -1
-meas tran t_p1e when v(xclocked.xch.p1e)=half fall=1 td=$&clock5
-meas tran t_p2e when v(xclocked.xch.p2e)=half fall=1 td=$&clock6
-if t_p1e < clock5
+meas tran t_p1e when v(xclocked.xch.p1e)=half fall=1 td=$&clock4
+meas tran t_p2e when v(xclocked.xch.p2e)=half fall=1 td=$&clock5
+if t_p1e < clock4
   let misses = misses + 1
 end
-if t_p2e < clock6
+if t_p2e < clock5
   let misses = misses + 1
 end
 let read_time = t_p2e - 2n
-let held_time = clock4 + tclk/2 - 5n
+let held_time = clock3 + tclk/2 - 5n
 let late_time = tstop - 1n
 let drift_time = tstop - 101n
 
@@ -125,8 +129,8 @@ foreach name held_v sampled_v summing_edge summing_late summing_before
   end
 end
 
-* last crossing of the 0.2 mV band since the reset of clock 4 began
-let reset_start = clock4 + tclk/2
+* last crossing of the 0.2 mV band since the reset of clock 3 began
+let reset_start = clock3 + tclk/2
 let sum_error = abs(summing - summing_late)
 let t_crossed = -1
 meas tran t_crossed when sum_error=0.2m cross=last from=$&reset_start to=$&t_p1e
