@@ -10,6 +10,7 @@ all: logic layout
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 sim: logic layout
 	$(SIGNOFF) sim signoff/adc.toml adc_dc --corner tt
