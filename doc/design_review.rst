@@ -29,16 +29,17 @@ Findings on the plan
        crosses at 2 to 4 MHz.
      - costs a row
      - Fast current-mode path to the PMOS sources and an exact high-gain path to the tail, opposite in sign.
-     - Review rows cm_inject and cm_skew; the specification's cm_phase_margin, cm_bandwidth and cm_error
-       rows.
+     - Review rows cm_inject, cm_skew, fast_gm (the fast path's transconductance per side) and
+       tail_spread (the controlled tail over eight mismatch samples); the specification's
+       cm_phase_margin, cm_bandwidth and cm_error rows.
    * - R3
      - Mode levels changed on the CLK edge that also ends phi1, so switches of the next phase moved
        while the last one was still sampling.
      - blocks the design
      - Every mode level passes a latch transparent in phi2 and, for phi2 switches, a second one
        transparent in phi1; the logic issues each clock's levels in the middle of the clock before.
-     - Review rows clock0_transfer, cal_dac_step and mode_order from the whole-converter run at tt, and
-       driver_gates at every corner.
+     - Review rows clock0_transfer, cal_dac_step and mode_order from the channel bench at every corner,
+       and driver_gates at every corner.
    * - R4
      - Mid-rail transmission gates are nearly off at ss_cold.
      - costs a row
@@ -67,12 +68,13 @@ Findings on the plan
      - costs margin
      - Unity-gain reset always has CH as its load; dm_pm_deg is the worst of four configurations.
      - The specification's dm_phase_margin row (worst of the four configurations) and the review row
-       reset_settled from the sampling bench.
+       reset_settled from the sampling bench, with mismatch.
    * - R9
      - The whole-converter deck was too slow for CI.
      - costs margin
-     - Deck starts from its operating point, short wait, one calibration pair, few edge events.
-     - Converter run time recorded in the README and the CI log.
+     - Deck starts from its operating point, short wait, one calibration pair, few edge events. The
+       mode figures come from a 12-clock channel bench, so each corner runs the converter once.
+     - Converter run time and ngspice's counts recorded in the README and the CI log.
 
 Cases from the second reading
 -----------------------------

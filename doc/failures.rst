@@ -76,3 +76,136 @@ the amplifier alone gave 65 dB of DC gain at mid-swing, below the plan's 70 dB, 
 cascodes at L = 0.5 µm had an intrinsic gain of about 50. Both cascodes are now at L = 1 µm with twice
 the width, which gives 71 dB at tt. In signoff sim at tt (2026-12-25) the loop bench still gives 77.7° in the fastest differential
 configuration and the settling error stays under 1 µV at tt.
+
+Controlled tail spread from the PMOS bias diode
+-----------------------------------------------
+
+Every PMOS current source on ibp followed XB5, a single 3/0.5 µm diode, while the sinks followed ibn, so
+the mismatch of that one device moved all the PMOS sources at once and the controlled tail XM4 took up
+the difference. The tail bench (signoff sim signoff/review.toml tail --samples 8, schematic,
+2026-12-25) gave a sigma of 5.39 µA at tt, 6.52 µA at ss_cold, 4.93 µA at ss_hot and 6.05 µA at
+ff_cold, with one ff_cold sample at 2.4 µA, close to cut-off. XB5 is now three 3/1.5 µm fingers, and
+XM5, XM6, the fast tails XD1 and XD2 and XK6 are whole fingers of the same unit, so the mirror ratios
+hold over the corners. The same bench gives 3.50, 3.83, 3.15 and 4.03 µA, and 3.45 µA over 40 samples
+at tt, where it was 5.17 µA. Most of what is left comes from the NMOS mirror of the fast path and from
+the bias block. Making that mirror longer dropped the common-mode phase margin to 47.6° at tt.
+
+A first try with XB5 as one 9 µm finger moved the tail by tens of µA, because a wide single finger has
+another threshold than the 3 µm fingers of XM5.
+
+Common-mode bandwidth, first attempt
+------------------------------------
+
+The stretch row cm_bandwidth was 0.21 to 0.26, and the fast path gave 49.9 µS per side at tt and
+46.4 µS at ss_hot against the design review's 60 µS (R2). The attempt left every current as it was.
+The fast pairs went from 6/3.4 to 6/1.5 µm, near weak inversion. The vpf mirror (XK7, XM7, XM8) went
+to 2 µm fingers, which lowers the gate load on vpf. The input pair went from 12/0.5 to 4/0.5 µm,
+which lowers the differential loop's crossover. Runs: signoff sim signoff/adc.toml loop settle
+--schematic, schematic, 2026-12-25.
+
+With all three steps the ratio was 0.41 at tt, 0.42 at ss_cold, 0.44 at ss_hot and 0.37 at ff_cold.
+The settling error rose to 0.33 mV at ss_cold and 0.35 mV at ss_hot (from 0.10 and 0.06 mV), and the
+amplify loop gain fell by 0.6 to 0.9 dB. The input-pair step was dropped, because it spent most of the
+settling margin and some OTA noise for 0.06 of a row that stays far from 1.
+
+The first two steps were kept. They gave 0.335, 0.334, 0.359 and 0.309, and a fast path of 66.6,
+75.9, 60.9 and 77.4 µS per side. The common-mode margin stays at 53.4° or more, every other row
+holds at the four corners, and the supply current of the core with its bias stays within 0.1 µA in an
+operating point at tt. A ratio of 1 would need the differential loop near 8 MHz in the reset and unity
+configurations, which settling cannot afford.
+
+Input tracks run out to the trunks
+----------------------------------
+
+In the first cut of the ota_core layout the vip and vin tracks ran to trunks at the right edge, beside
+vop. Extraction gave 13 fF from vip to vop, and the settled step of the settling bench came out at
+0.817 V instead of 0.800 V (extracted layout, signoff sim signoff/ota_core.toml settle --corner tt,
+2026-12-25). The inputs now stay on short tracks in their own channel and are labelled there.
+
+Unshielded tracks on the extracted core
+---------------------------------------
+
+Without shields the outputs took up to 21 fF from each other and from the bias lines, and the
+settling error at ss_hot was 0.51 mV. With vss shields between all tracks and trunks, and with the
+output and fold devices at the right ends of their rows, it was 0.30 mV (extracted layout,
+signoff sim signoff/ota_core.toml settle --corner ss_hot, 2026-12-25). The schematic gives 0.06 mV
+there.
+
+MIM top-plate via beside the bottom plate
+-----------------------------------------
+
+The first via stack from a MIM top plate sat 0.8 µm from the bottom plate and failed capm.2b_a,
+capm.11, m3.6 and via3.5 (signoff run signoff/ota_core.toml --only drc,lvs, 2026-12-25). The stack
+now sits 2 µm below the plate on a 0.52 µm metal3 pad.
+
+Bias cell listed without a layout
+---------------------------------
+
+Listing bias as a cell with an empty layout let the drawn core's settling deck run, but signoff then
+judged the row "met on the schematic" and failed it, since the analog configuration wants every figure
+from a drawn block. The drawn core's settling deck includes circuits/bias.spice itself instead.
+
+Comparator offset at the second-strobe thresholds
+-------------------------------------------------
+
+The comparator offset bench on the schematic (signoff sim, eight mismatch samples, 2026-12-25) put the
++V/2 trip point's mean plus three sigma at 66 mV at tt, 65 mV at ss_cold, 71 mV at ss_hot and 62 mV at
+ff_cold, against the 60 mV budget. The spread grows with the threshold, from 8 mV (one sigma) at 0 to
+12 mV at ±V/4 and 16 mV at ±V/2, because at a large threshold each pair runs far from balance and its
+stronger device carries the mismatch of the whole pair. Wider select switches changed nothing, and
+longer pair devices raised the systematic shift. The pairs are now 12 µm wide and the latch devices
+4 µm, which gives at most 52 mV at the four corners. Kickback on the inputs rose from 12 to 21 mV at
+ss_cold and the decision at 1 mV from 1.08 to 1.11 ns.
+
+Second-strobe trip points at the fast, hot crossings
+----------------------------------------------------
+
+make crossings (2026-12-25) gave wrong second-strobe decisions at ±0.42 V at ff_hot_low_vdd and
+ff_high_rc_hot. The trip points lie more than 20 mV outside ±V/2, because the gate of the strong signal
+device, on about 0.5 pF, dips further at the strobe than the gate of the strong threshold device on its
+1 pF tap. With 1 pF on the inputs the shift is −4.9 mV. The comparator before the offset change fails
+the same way. It is open.
+
+Late input sample on the drawn core
+-----------------------------------
+
+With the converter benches on the extracted ota_core, the review row late_input_sample read 0.116 LSB
+at ff_cold against 0.1 LSB (make test, 2026-12-25), and make crossings gave 0.102 LSB at
+ff_hot_low_vdd. The same bench with the core's schematic gives 0.0096 LSB there. The late step reaches
+Cs within 0.1 LSB in 9.8 ns, so the switches track, and the error is a shift of the clock-0 output that
+the drawn core adds. It is open.
+
+Converter deck too slow for CI on a slower machine
+--------------------------------------------------
+
+The whole-converter deck took 10 to 13.5 minutes a corner in the project's own CI run and 22 to 25
+minutes on another machine of the same kind, where the ff_cold run hit its 25-minute time-out. A run at
+tt with rusage (ngspice by hand with signoff's .spiceinit, 2026-12-25) showed where the time goes: about
+390 accepted and 150 rejected time points per clock, 4.3 Newton iterations per point and three quarters
+of the CPU time in device evaluation. Nearly all points sit in the first 10 ns after each clock edge,
+where the phase generator, the drivers and the comparators switch.
+
+The logic's code models (d_cosim and its bridges) make ngspice lower trtol from 7 to 1. Putting it back
+with xtrtol=7 gave 2.6 times fewer Newton iterations, but codes moved: one code was off by one, and at
+xtrtol=4 one sample clock closed no input switch. The cause was a driver latch losing its state. The
+phase edges are set off by RC ramps inside the phase generator, so the time-step control sees a slow
+ramp and then crosses the sharp edge of phi1 or phi2 in a single step of up to 0.8 ns. The coupling of
+that step into the latch's 3 fC storage node flipped latch A or latch B of a mode level, and the stage
+then ran a wrong phase. The same flip showed in the channel bench for the mode figures, where a
+calibration frame applied the wrong DAC level and the two r1 differed by 163 mV instead of 0.8 V.
+
+A charge tolerance of 1 fC (chgtol=1e-15) with xtrtol=7 gave the eight codes of trtol = 1 at tt with
+1.8 times fewer iterations on the circuits of commit 8d23c3f, but after the comparator pairs were widened
+and the core was drawn, the same settings flipped latch B of amp in the first normal frame and the
+clock-0 transfer erred by 384 mV (signoff sim adc_dc at tt, with and without the drawn core). Other
+settings moved codes too (tt, runs by hand, 2026-12-25): a maximum step of 20 or 40 ns instead of 10 ns
+(codes off by one, or by up to 30 codes), chgtol of 2 fC (one code off by four), xtrtol of 10 (two codes
+off by 190 and 16), Gear integration (slower, and one code off by 13), and trapezoidal damping with xmu of
+0.45 or 0.3 (codes off by one to 190). Bridge edges of 1 ns instead of 0.2 ns, the device bypass and a
+larger abstol changed nothing. A reference run at reltol = 1e-4 with trtol = 1 gave the same eight codes
+as the deck's own settings.
+
+The deck therefore keeps trtol at 1, and the new channel bench for the mode figures uses trtol = 1 as
+well. The CPU time of the converter deck is not halved. CI was made to hold on a slower machine in
+other ways: the review's second converter run at tt is replaced by the channel bench (one converter run
+a corner), and the converter bench's time-out is three times the slowest run measured.

@@ -8,6 +8,7 @@ folded-cascode OTA whose output common mode is held by a differential-difference
 opposite sign, a fast one to the PMOS sources and an exact one to the tail, fed by native source
 followers with split resistors. Every analog block is designed at transistor level on the sky130A kit and
 simulated in ngspice, and the control logic is SystemVerilog co-simulated through d_cosim and Verilator.
+The residue amplifier core is drawn in Magic, and the converter benches simulate its extracted netlist.
 
 ```
  INP,INN ──1 kΩ──► [mdac: Cs, Cf, CH and switches] ◄──► [ota_core: OTA + DDA CMFB + followers]
@@ -72,29 +73,51 @@ From .ci/run on a fresh clone of commit 8a1fc4b on 2026-12-25 (wall time 827 s).
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic model and runs the whole converter at tt, printing the codes of the eight DC inputs, their fit error and the supply power |
-| `make test` | what CI runs: builds the logic model, runs the Icarus logic tests and the Python tests, then `signoff run signoff/adc.toml` and `signoff run signoff/review.toml`, and prints the open items |
+| `make sim` | builds the logic model and the drawn core and runs the whole converter at tt, printing the codes of the eight DC inputs, their fit error and the supply power |
+| `make test` | what CI runs: builds the logic model and the drawn core, runs the Icarus logic tests and the Python tests, then `signoff run` on signoff/adc.toml, signoff/review.toml and signoff/ota_core.toml, and prints the open items |
 
 `.ci/run` installs what these need (Python packages from requirements.txt, make and a C++ compiler if
-missing) and calls `make test`.
+missing) and calls `make test`. Three more targets are not part of CI: `make layout` draws the core
+alone (about 2 s), `make crossings` runs each block's shortest bench at the seven crossings of the corners
+(about 20 minutes on two cores, results in doc/crossings.rst), and `tools/deck_cpu.sh` runs the converter deck of an earlier commit beside the
+current one and prints both CPU times.
 
-The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Python 3 and
-`signoff`, the sign-off command. signoff judges every figure of the specification against the locked
-rows in signoff/adc.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. The same
-command judges signoff/review.toml, which holds the project's own rows for the cases of the design review
-(doc/design_review.rst).
+The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Magic, netgen,
+KLayout, Python 3 and `signoff`, the sign-off command. signoff judges every figure of the specification
+against the locked rows in signoff/adc.limits.toml. Its last line is the verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its
+reason. The same command judges signoff/review.toml, which holds the project's own rows for the cases of
+the design review (doc/design_review.rst), and signoff/ota_core.toml, the drawn core on its own (DRC,
+LVS and the settling row on the extracted netlist, against signoff/ota_core.limits.toml).
 
 ## Run time
 
 The whole-converter deck (benches/adc_dc.sp) starts from its operating point and runs 129.75 clocks: reset,
-a 4-clock wait, one calibration pair of two 16-clock frames and eight conversions. In the CI run of the
-results table, with both configurations side by side on 8 cores, it took 615 s at ss_cold (about 52 s per
-11-clock conversion), 618 s at ss_hot, 612 s at tt and 809 s at ff_cold, and all of CI took 827 s. The
-time goes into about 410 accepted time points per clock. While XSPICE devices are present ngspice holds
-trtol at 1. Setting it back to 7 (option xtrtol) removed a third of the time points but made the run
-slower, so the deck keeps trtol at 1 and uses the KLU solver instead. Before that change the ff_cold run
-took 890 to 1015 s in three CI runs of 2026-12-25, over the budget of 15 minutes a run.
+a 4-clock wait, one calibration pair of two 16-clock frames and eight conversions. Each corner runs it
+once. The mode figures of the design review's R3 come from a 12-clock channel bench (benches/modes.sp)
+that drives the mode levels with the logic's timing, so the review no longer runs the converter again.
+
+The deck's CPU time is not halved. `tools/deck_cpu.sh` ran the deck of commit 8d23c3f and the current one
+side by side at tt on 2026-12-25: 374 s and 492 s of CPU, 50,653 and 51,524 time points (about 390 and
+397 a clock). The current deck is slower because the drawn core brings its wiring capacitance and the
+comparator pairs are twice as wide. The time goes into the first 10 ns after each clock edge, where the
+phase generator, the drivers and the comparators switch, and three quarters of it into device evaluation.
+While the logic's code models are present ngspice holds trtol at 1. Every setting tried that would have
+halved the time (xtrtol 7 with a charge tolerance of 1 fC, longer maximum steps, Gear integration) made a
+driver latch flip in a long step across a phase edge and moved codes, so the deck keeps trtol at 1
+(doc/failures.rst). The converter bench's time-out is 60 minutes, three times the slowest run measured (977 s at ff_cold in a full `make test` of 2026-12-25).
+
+## Layout
+
+The residue amplifier core (ota_core: OTA, two-path DDA CMFB and followers) is drawn in Magic by
+layout/ota_core.tcl from the kit's device generators, wired by coordinates. The input pair is split into
+halves in a common-centroid row with dummies, the four exact DDA devices and their tails are common
+centroid, and the split resistors are interleaved with dummies. Every device sits in its own guard ring,
+and vss shields run between the routing tracks. The core measures 178 µm by 260 µm, 46,295 µm² (ota_core.area_um2,
+signoff run signoff/ota_core.toml, 2026-12-25). `make layout` writes build/layout/ota_core.gds, and the picture
+is drawn from it by tools/plot_layout.py.
+
+![ota_core layout](doc/ota_core_layout.png)
 
 ## Ports
 
@@ -123,3 +146,4 @@ arithmetic is still open (signoff/pending).
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them
 - doc/failures.rst: design failures met on the way, with cause and fix
+- doc/crossings.rst: each block's shortest bench at the crossings of the corners
