@@ -7,7 +7,7 @@ from measure.codes import normal_frames
 from measure.fit import MeasureError, best_fit_error
 from measure.modes import mode_figures
 from measure.power import average_power_uw
-from measure.wrdata import read_columns
+from measure.wrdata import read_columns, report
 
 CONVERSIONS = 8
 
@@ -35,19 +35,15 @@ def figures(columns, vdd):
     return result
 
 
+def all_figures(folder, vdd):
+    columns = read_columns(os.path.join(folder, "adc_dc.txt"))
+    result = figures(columns, vdd)
+    result.update(mode_figures(columns, vdd))
+    return result
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        columns = read_columns(os.path.join(folder, "adc_dc.txt"))
-        result = figures(columns, vdd)
-        result.update(mode_figures(columns, vdd))
-    except (MeasureError, KeyError, ValueError) as error:
-        print(f"adc_dc: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("adc_dc", all_figures)
 
 
 if __name__ == "__main__":

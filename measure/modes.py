@@ -5,7 +5,7 @@ import sys
 
 from measure.codes import crossings, level_at, value_at
 from measure.fit import MeasureError
-from measure.wrdata import read_columns
+from measure.wrdata import read_columns, report
 
 # switch gates that close on a rising level, and those that close on a falling one
 CLOSE_HIGH = ["tv", "tx", "bi", "bt", "bso", "bfo", "dnp", "dnn", "dz", "bfc", "hv", "hx", "xo"]
@@ -98,16 +98,7 @@ def mode_figures(columns, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        result = mode_figures(read_columns(os.path.join(folder, "modes.txt")), vdd)
-    except (MeasureError, KeyError, ValueError) as error:
-        print(f"modes: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("modes", lambda folder, vdd: mode_figures(read_columns(os.path.join(folder, "modes.txt")), vdd))
 
 
 if __name__ == "__main__":

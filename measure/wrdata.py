@@ -1,4 +1,7 @@
-"""Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+"""Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, and the figures printed from them."""
+
+import os
+import sys
 
 from measure.fit import MeasureError
 
@@ -32,3 +35,16 @@ def clean(name):
     if name.startswith(("v(", "i(")) and name.endswith(")"):
         name = name[2:-1]
     return name.replace("#branch", "")
+
+
+def report(bench, figures_of):
+    """Print the figures that figures_of(folder, vdd) gives for the run in $SIGNOFF_DIR; 1 when it fails."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        result = figures_of(folder, float(os.environ["SIGNOFF_VDD"]))
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

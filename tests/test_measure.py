@@ -159,3 +159,27 @@ def test_adc_dc_garbled_file_fails(tmp_path):
     path.write_text("time v(samp)\n0 0\n1e-9 oops\n")
     with pytest.raises(MeasureError):
         read_columns(path)
+
+
+def test_report_prints_figures(tmp_path, monkeypatch, capsys):
+    from measure.wrdata import report
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert report("bench", lambda folder, vdd: {"twice_vdd": 2 * vdd, "folder_named": float(folder == str(tmp_path))}) == 0
+    assert capsys.readouterr().out.split("\n")[:2] == ["twice_vdd = 3.42", "folder_named = 1"]
+
+
+def test_report_missing_run_fails(tmp_path, monkeypatch, capsys):
+    from measure.modes import main
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "modes.txt" in captured.err
+
+
+def test_report_without_supply_fails(tmp_path, monkeypatch):
+    from measure.wrdata import report
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert report("bench", lambda folder, vdd: {"x": 1.0}) == 1
