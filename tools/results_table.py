@@ -49,14 +49,14 @@ def typical_values(path):
     values = {}
     with open(path) as handle:
         for record in csv.DictReader(handle):
-            if record["where"].split()[0] == "tt":
+            if record["where"].split()[0].rstrip(",") == "tt":
                 values.setdefault(record["row"], []).append(float(record["value"]))
     return values
 
 
 def pick(values, limit):
-    """The worst of the tt values: the least for a lower bound, else the largest in size."""
-    if limit.startswith("at least"):
+    """The worst of the tt values: the least for a lower bound alone, else the largest in size."""
+    if limit.startswith("at least") and "at most" not in limit:
         return min(values)
     return max(values, key=abs)
 
