@@ -1,5 +1,9 @@
 Residue amplifier settling, 0.8 V differential step in the amplify configuration
 
+* The bias cell is not drawn, so the drawn core's own configuration, which
+* lists ota_core alone, takes it from its schematic here.
+.include $ROOT/circuits/bias.spice
+
 * supplies, references and bias
 Vdd vdd 0 {vdd}
 Vcm_src vcm_s 0 0.9
