@@ -25,7 +25,7 @@ The residue amplifier core is drawn in Magic, and the converter benches simulate
 
 <!-- results table: written by tools/results_table.py -->
 
-From .ci/run on a fresh clone of commit 2f27460 on 2026-12-25 (wall time 987 s). Status says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist; the common-mode configurations of the loop bench and the tail bench instantiate its two halves, which stay schematic, and every other block is schematic.
+From .ci/run on a fresh clone of commit 610130f on 2026-12-25 (wall time 920 s). Status says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist; the common-mode configurations of the loop bench and the tail bench instantiate its two halves, which stay schematic, and every other block is schematic.
 
 | Configuration | Row | Limit | At tt | Worst | Where | Status |
 |---|---|---|---|---|---|---|
@@ -110,8 +110,8 @@ that drives the mode levels with the logic's timing, so the review no longer run
 The deck's CPU time is not halved. `tools/deck_cpu.sh` ran the deck of commit 8d23c3f and the current one
 side by side at tt on 2026-12-25: 374 s and 492 s of CPU, 50,653 and 51,524 accepted time points (about
 390 and 397 a clock). The current deck is slower because the drawn core brings its wiring capacitance and
-the comparator pairs are twice as wide. In the CI run of the results table the converter runs took 606 s
-at tt, 640 s at ss_cold, 597 s at ss_hot and 715 s at ff_cold, with 51,300 to 53,400 accepted and about
+the comparator pairs are twice as wide. In the CI run of the results table the converter runs took 534 s
+at tt, 534 s at ss_cold, 515 s at ss_hot and 685 s at ff_cold, with 51,300 to 53,400 accepted and about
 19,000 rejected time points and 294,000 to 421,000 Newton iterations (ngspice's rusage, printed by
 .ci/run). The time goes into the first 10 ns after each clock edge, where the phase generator, the
 drivers and the comparators switch, and three quarters of it into device evaluation. While the logic's
