@@ -167,11 +167,16 @@ XMPB2 y b2 mp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 .ends drivers_aoi22
 
 * transparent while en is high; q follows d, q_n is its complement
+* The storage loop is x, q_n and fb. q leaves through its own inverter, so the
+* next latch's input gate, which shares charge with q as it opens, cannot pull
+* the loop: with q inside the loop, latch A of samp lost its state when latch B
+* opened in the converter run at xtrtol = 7.
 .subckt drivers_latch d en en_n q q_n vdd vss
 XTN d en x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTP d en_n x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI1 x q_n vdd vss drivers_inv wn=0.5 wp=1
-XI2 q_n q vdd vss drivers_inv wn=0.5 wp=1
-XFN q en_n x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFP q en x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2 q_n fb vdd vss drivers_inv wn=0.5 wp=1
+XFN fb en_n x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP fb en x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XO q_n q vdd vss drivers_inv wn=0.5 wp=1
 .ends drivers_latch

@@ -173,7 +173,18 @@ With the converter benches on the extracted ota_core, the review row late_input_
 at ff_cold against 0.1 LSB (make test, 2026-12-25), and make crossings gave 0.102 LSB at
 ff_hot_low_vdd. The same bench with the core's schematic gives 0.0096 LSB there. The late step reaches
 Cs within 0.1 LSB in 9.8 ns, so the switches track, and the error is a shift of the clock-0 output that
-the drawn core adds. It is open.
+the drawn core adds.
+
+Cause: the input pair is drawn as XM1 XM2 XM2 XM1, so the vip track ran from the first part to the
+last and the vin track only between the two middle parts. The extracted vip carried 9.42 fF and vin
+8.07 fF, 1.35 fF apart. The summing nodes move in common mode between the reset and the amplifying
+phase, and the unequal capacitance turns that move into a differential charge on the 300 fF Cf.
+Adding 1.35 fF from vin to vss in the extracted netlist by hand took the row to 0.064 LSB at ff_cold
+(ngspice on the signoff run deck, 2026-12-25).
+
+Fix (first layout attempt): the local tracks of a channel now share one span, so both input tracks
+are as long as the pair. The extracted inputs carry 9.42 and 10.05 fF, and the row reads 0.077 LSB at
+ff_cold (signoff sim signoff/review.toml sampling --corner ff_cold, 2026-12-25).
 
 Converter deck too slow for CI on a slower machine
 --------------------------------------------------
@@ -209,3 +220,21 @@ The deck therefore keeps trtol at 1, and the new channel bench for the mode figu
 well. The CPU time of the converter deck is not halved. CI was made to hold on a slower machine in
 other ways: the review's second converter run at tt is replaced by the channel bench (one converter run
 a corner), and the converter bench's time-out is three times the slowest run measured.
+
+A further attempt (2026-12-25) started from a latch fault that the loose tolerance showed. At
+xtrtol=7 the run took 155 s instead of 483 s, but latch A of samp lost its state in a sample clock:
+its output q was also its storage loop node, and when latch B opened, B's input gate shared charge
+with q and pulled the loop. The latch now drives q from its own inverter outside the loop. With that
+change the run at xtrtol=7 still failed: latch B of last flipped as it closed, and the calibration
+step or one clock-0 transfer came out wrong. Two runs of the same deck that differed only in the
+vectors they saved gave 18136 and 18131 accepted time points and different failures, so the runs at
+loose tolerance are not even reproducible. xtrtol=3 took 28261 points with two codes off by 183 and
+37. A limit of 20 or 40 Newton iterations a time point (itl4) left the channel bench's points and
+iterations as they were: its rejected steps come from the truncation error, not from Newton's method.
+A 20 fF MIM capacitor on each latch's storage node, so that its charge lies well above the charge
+tolerance, made the run at xtrtol=7 hold every mode figure (clock-0 transfer 0.19 mV, calibration step
+0.34 mV) in 177 s, but two codes came out one lower than at trtol = 1 (577 and 708 against 578 and
+709), and the supply power read 208 µW against 167 µW: between the circuit's edges the supply current
+rang from −21 to 228 µA from one time point to the next instead of staying near 80 µA, so its average
+over the points is wrong. The capacitors were not kept. The deck keeps trtol = 1 with the new latch;
+its time is not halved.

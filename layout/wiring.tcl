@@ -359,6 +359,10 @@ proc draw {cell out} {
     foreach channel $channels {
         lassign $channel ytrack list
         set index 0
+
+        # The local nets of a channel share one span, so that the tracks of
+        # a pair drawn as ABBA are as long as each other.
+        set local_xs [lmap t $list {expr {[lindex $t 1] in $local ? [lindex $t 2] : [continue]}}]
         foreach key [channel_tracks $list] {
             set yk [expr {$ytrack + $index * $rule(track_pitch)}]
             incr index
@@ -392,6 +396,7 @@ proc draw {cell out} {
                     lappend xs $xn
                     dict lappend ends $net $yk
                 }
+                if {$net in $local} {lappend xs {*}$local_xs}
                 set xs [lsort -integer $xs]
                 if {$net in $local} {
                     box values [lindex $xs 0] [expr {$yk - $rule(track) / 2}] [lindex $xs end] [expr {$yk + $rule(track) / 2}]
