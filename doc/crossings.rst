@@ -286,6 +286,12 @@ of the tree, 2026-12-25). The shift comes with the extracted core. At tt the ben
 the extracted core (``signoff sim signoff/review.toml sampling --corner tt``, 2026-12-25), where the
 CI run of commit 8a1fc4b gave 0.010 LSB with the schematic.
 
+The cause was the drawn input pair: its vip track ran the whole length of the XM1 XM2 XM2 XM1 row and
+vin only across the middle, 1.35 fF apart (doc/failures.rst). With both tracks drawn to one span the
+bench gives 0.072 LSB at ff_hot_low_vdd (``signoff sim signoff/crossings.toml sampling --corner
+ff_hot_low_vdd``, commit 2ac195a, 2026-12-25). The table above keeps the figure of the earlier run;
+the other crossings were not run again after the change.
+
 Run time
 --------
 
