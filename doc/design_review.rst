@@ -124,13 +124,14 @@ Cases from the second reading
 Status
 ------
 
-In the CI run of the README's results table every row of the review configuration is met except
-late_input_sample (R4), which reads 0.116 LSB at ff_cold against 0.1 LSB since the benches take the
-extracted core, and stands on the pending list. The R3 figures now come from the channel bench at every
-corner: the clock-0 transfer is within 0.46 mV of the sampled input, the two r1 of the calibration pair
-differ from VREFP − VREFN by at most 0.43 mV, and the first switch closes at least 2.9 ns after phi1
-falls. The R2 rows hold the fast path at 60.9 µS or more per side and the controlled tail's spread within
-4.4 µA (one sigma over eight samples) at every corner.
+In the CI run of the README's results table (commit f341145) every row of the review configuration is
+met, and review ends SIGNOFF PASS. late_input_sample (R4) reads 0.077 LSB at ff_cold against 0.1 LSB on
+the extracted core, since the drawn input pair's two tracks are as long as each other (doc/failures.rst).
+The R3 figures come from the channel bench at every corner: the clock-0 transfer is within 0.33 mV of
+the sampled input, the two r1 of the calibration pair differ from VREFP − VREFN by at most 0.32 mV, and
+the first switch closes at least 2.8 ns after phi1 falls. The R2 rows hold the fast path at 60.9 µS or
+more per side and the controlled tail's spread within 4.1 µA (one sigma over eight samples) at every
+corner.
 
 R5, R6 and R7 have no run yet. Their tests come with the calibration logic and the Python model, which
 are on the pending list. The second-strobe hardware of R6 is built and exercised by the comparator and

@@ -25,19 +25,19 @@ The residue amplifier core is drawn in Magic, and the converter benches simulate
 
 <!-- results table: written by tools/results_table.py -->
 
-From .ci/run on a fresh clone of commit 610130f on 2026-12-25 (wall time 920 s). Status says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist; the common-mode configurations of the loop bench and the tail bench instantiate its two halves, which stay schematic, and every other block is schematic.
+From .ci/run on a fresh clone of commit f341145 on 2026-12-25 (wall time 1013 s). Status says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist; the common-mode configurations of the loop bench and the tail bench instantiate its two halves, which stay schematic, and every other block is schematic.
 
 | Configuration | Row | Limit | At tt | Worst | Where | Status |
 |---|---|---|---|---|---|---|
-| adc | power | at most 300 uW | 167 | 167.04 | tt | met on the schematic |
-| adc | dc_fit_tt | at most 3 LSB | 0.8929 | 0.89286 | tt | met on the schematic |
-| adc | dc_fit | at most 3 LSB | 0.8929 | 0.89286 | tt | met on the schematic |
-| adc | settling | at most 0.78 mV | 0.0533 | 0.3177 | ss_hot | met on the schematic |
-| adc | dm_phase_margin | at least 60 deg | 74.56 | 72.4 | ff_cold | met on the schematic |
+| adc | power | at most 300 uW | 167.1 | 167.07 | tt | met on the schematic |
+| adc | dc_fit_tt | at most 3 LSB | 0.5833 | 0.58333 | tt | met on the schematic |
+| adc | dc_fit | at most 3 LSB | 0.5833 | 1.0357 | ff_cold | met on the schematic |
+| adc | settling | at most 0.78 mV | 0.0538 | 0.3205 | ss_hot | met on the schematic |
+| adc | dm_phase_margin | at least 60 deg | 74.57 | 72.41 | ff_cold | met on the schematic |
 | adc | cm_phase_margin | at least 50 deg | 53.45 | 53.45 | tt | met on the schematic |
-| adc | cm_bandwidth | at least 1 | 0.375 | 0.3519 | ff_cold | missed on the schematic (stretch) |
+| adc | cm_bandwidth | at least 1 | 0.3754 | 0.3522 | ff_cold | missed on the schematic (stretch) |
 | adc | cm_error | at most 15 mV | 9.613 | 11.45 | ff_cold sample 3 | met on the schematic |
-| adc | startup | at most 10 us | 2.659 | 3.1036 | ss_hot | met on the schematic |
+| adc | startup | at most 10 us | 2.659 | 3.1035 | ss_hot | met on the schematic |
 | adc | model_sndr | at least 56 dB | not run |  |  | not measured |
 | adc | model_sndr_stretch | at least 59 dB | not run |  |  | not measured (stretch) |
 | adc | model_dnl | at most 0.5 LSB | not run |  |  | not measured |
@@ -54,17 +54,17 @@ From .ci/run on a fresh clone of commit 610130f on 2026-12-25 (wall time 920 s).
 | review | cm_skew | at most 1 mV | 0.1646 | 0.20702 | ss_hot | met on the schematic |
 | review | fast_gm | at least 60 uS | 66.59 | 60.86 | ss_hot | met on the schematic |
 | review | tail_spread | at most 4.4 uA | 3.497 | 4.0306 | ff_cold, sigma of 8 samples | met on the schematic |
-| review | clock0_transfer | at most 1 mV | 0.319 | 0.45837 | ff_cold | met on the schematic |
-| review | cal_dac_step | at most 0.5 mV | 0.3304 | 0.42918 | ss_hot | met on the schematic |
-| review | mode_order | at least 0 ns | 4.031 | 2.863 | ff_cold | met on the schematic |
+| review | clock0_transfer | at most 1 mV | 0.2147 | 0.32159 | ff_cold | met on the schematic |
+| review | cal_dac_step | at most 0.5 mV | 0.2804 | 0.31322 | ss_hot | met on the schematic |
+| review | mode_order | at least 0 ns | 4.025 | 2.8639 | ff_cold | met on the schematic |
 | review | ron_transmission_gate | at most 5 kOhm | 1.894 | 3.8598 | ss_cold | met |
 | review | ron_summing_node | at most 5 kOhm | 1.574 | 4.5952 | ss_cold | met |
 | review | ron_vcm | at most 5 kOhm | 1.574 | 4.5952 | ss_cold | met |
 | review | ron_vrefp | at most 5 kOhm | 1.741 | 2.1346 | ss_hot | met |
 | review | ron_vrefn | at most 5 kOhm | 0.818 | 1.3319 | ss_hot | met |
-| review | late_input_sample | at most 0.1 LSB | 0.06355 | 0.11601 | ff_cold | missed on the schematic |
-| review | reset_settled | at most 0.2 mV | not run | 0.012137 | ss_hot sample 5 | met on the schematic |
-| review | reset_settled_corners | at most 0.2 mV | 0.001599 | 0.0015991 | tt | met on the schematic |
+| review | late_input_sample | at most 0.1 LSB | 0.03996 | 0.076941 | ff_cold | met on the schematic |
+| review | reset_settled | at most 0.2 mV | not run | 0.020707 | ss_hot sample 1 | met on the schematic |
+| review | reset_settled_corners | at most 0.2 mV | 0.001772 | 0.0017722 | tt | met on the schematic |
 | review | comparator_latches | at most 0 | 0 | 0 | tt | met on the schematic |
 | review | driver_gates | at most 0 | 0 | 0 | tt | met on the schematic |
 | review | gap_12 | at least 1 ns | 3.958 | 2.7935 | ff_cold | met on the schematic |
@@ -75,7 +75,7 @@ From .ci/run on a fresh clone of commit 610130f on 2026-12-25 (wall time 920 s).
 | review | offset_up_plus | at least -60, at most 60 mV | 50.48 | 52.263 | ss_hot, 3sigma of 8 samples | met on the schematic |
 | review | offset_up_minus | at least -60, at most 60 mV | -40.12 | -41.958 | ss_hot, 3sigma of 8 samples | met on the schematic |
 | review | offset_worst | at most 60 mV | 33.01 | 35.352 | ss_hot sample 5 | met on the schematic |
-| ota_core | settling | at most 0.78 mV | 0.0533 | 0.3177 | ss_hot | met |
+| ota_core | settling | at most 0.78 mV | 0.0538 | 0.3205 | ss_hot | met |
 
 <!-- end of results table -->
 
@@ -107,19 +107,20 @@ a 4-clock wait, one calibration pair of two 16-clock frames and eight conversion
 once. The mode figures of the design review's R3 come from a 12-clock channel bench (benches/modes.sp)
 that drives the mode levels with the logic's timing, so the review no longer runs the converter again.
 
-The deck's CPU time is not halved. `tools/deck_cpu.sh` ran the deck of commit 8d23c3f and the current one
-side by side at tt on 2026-12-25: 374 s and 492 s of CPU, 50,653 and 51,524 accepted time points (about
-390 and 397 a clock). The current deck is slower because the drawn core brings its wiring capacitance and
-the comparator pairs are twice as wide. In the CI run of the results table the converter runs took 534 s
-at tt, 534 s at ss_cold, 515 s at ss_hot and 685 s at ff_cold, with 51,300 to 53,400 accepted and about
-19,000 rejected time points and 294,000 to 421,000 Newton iterations (ngspice's rusage, printed by
-.ci/run). The time goes into the first 10 ns after each clock edge, where the phase generator, the
-drivers and the comparators switch, and three quarters of it into device evaluation. While the logic's
-code models are present ngspice holds trtol at 1. Every setting tried that would have halved the time
-(xtrtol 7 with a charge tolerance of 1 fC, longer maximum steps, Gear integration) made a driver latch
-flip in a long step across a phase edge and moved codes, so the deck keeps trtol at 1 (doc/failures.rst).
-The converter bench's time-out is 60 minutes, three times the slowest run measured (977 s at ff_cold in
-a full `make test` of 2026-12-25 with the crossings running beside it).
+The deck's CPU time is not halved. `tools/deck_cpu.sh` ran the deck of commit 8d23c3f and the deck of
+commit 610130f side by side at tt on 2026-12-25: 374 s and 492 s of CPU, 50,653 and 51,524 accepted time
+points (about 390 and 397 a clock). The later deck is slower because the drawn core brings its wiring
+capacitance and the comparator pairs are twice as wide. In the CI run of the results table the converter
+runs took 624 s at tt, 661 s at ss_cold, 657 s at ss_hot and 753 s at ff_cold, with 51,470 to 53,451
+accepted and 19,023 to 20,029 rejected time points and 295,487 to 420,207 Newton iterations (ngspice's
+rusage, printed by .ci/run). The time goes into the first 10 ns after each clock edge, where the phase
+generator, the drivers and the comparators switch, and three quarters of it into device evaluation.
+While the logic's code models are present ngspice holds trtol at 1. Every setting tried that would have
+halved the time (xtrtol 7 with or without a charge tolerance of 1 fC, xtrtol 3, longer maximum steps,
+Gear integration, capacitance on the latches' storage nodes) moved codes or the supply power, so the deck
+keeps trtol at 1 (doc/failures.rst). The converter bench's time-out is 60 minutes, three times the
+slowest run measured (977 s at ff_cold in a full `make test` of 2026-12-25 with the crossings running
+beside it).
 
 ## Layout
 
