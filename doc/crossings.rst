@@ -101,12 +101,14 @@ within 0.1 mV of its value at every crossing.
 Results
 -------
 
-The figures below come from ``make crossings`` (``signoff run signoff/crossings.toml -j 2``) on
-2026-12-25, which took 20.5 minutes. The circuits were those of commit 2603eaf with the wider
-comparator described in the design failures. The ota_core instances of the settle, loop, startup and
-sampling benches are its extracted layout (build/layout/ota_core.gds of that commit), and every other
-block, including the ota and cmfb halves of the loop bench's common-mode loops, is the schematic.
-The ota and cmfb netlists did not change during the run.
+The figures below come from ``make crossings CROSSINGS_JOBS=4`` (``signoff run
+signoff/crossings.toml -j 4``) on 2026-12-25, which took 10.5 minutes. The circuits were those of commit
+26fa984: the driver latch with its output outside the storage loop, and the drawn core with its two input
+tracks of one span. The ota_core instances of the settle, loop, startup and sampling benches are its
+extracted layout (build/layout/ota_core.gds of that commit), and every other block, including the ota
+and cmfb halves of the loop bench's common-mode loops, is the schematic. An earlier run on the circuits
+of commit 2603eaf (``-j 2``, 20.5 minutes) missed late_input_sample at ff_hot_low_vdd with 0.102 LSB;
+the section on it below gives the cause and the fix.
 
 .. list-table::
    :header-rows: 1
@@ -121,13 +123,13 @@ The ota and cmfb netlists did not change during the run.
      - ff high RC cold
      - ff high RC hot
    * - settling, mV (≤ 0.78)
-     - 0.259
-     - 0.079
-     - 0.107
-     - 0.065
-     - 0.226
-     - 0.085
+     - 0.248
+     - 0.058
+     - 0.098
+     - 0.051
+     - 0.222
      - 0.057
+     - 0.053
    * - dm_phase_margin, deg (≥ 60)
      - 81.6
      - 76.2
@@ -193,21 +195,21 @@ The ota and cmfb netlists did not change during the run.
      - 0.50
      - 0.73
    * - late_input_sample, LSB (≤ 0.1)
+     - 0.011
+     - 0.006
+     - 0.072
+     - 0.046
+     - 0.063
      - 0.014
-     - 0.024
-     - **0.102**
-     - 0.048
-     - 0.080
-     - 0.047
-     - 0.060
+     - 0.018
    * - reset_settled, mV (≤ 0.2)
+     - 0.0018
      - 0.0016
-     - 0.0014
-     - 0.0011
-     - 0.0009
-     - 0.0020
-     - 0.0014
-     - 0.0009
+     - 0.0012
+     - 0.0010
+     - 0.0022
+     - 0.0016
+     - 0.0016
    * - comparator_latches (0)
      - 0
      - 0
@@ -249,8 +251,8 @@ The ota and cmfb netlists did not change during the run.
      - 1.63
      - 1.53
 
-Every block works at every crossing, and two rows are missed. Both stay in the configuration and are
-on the open list.
+Every block works at every crossing, and one row is missed, comparator_latches. It stays in the
+configuration and is on the open list.
 
 Comparator trip points at ±V/2
 ------------------------------
@@ -289,14 +291,14 @@ CI run of commit 8a1fc4b gave 0.010 LSB with the schematic.
 The cause was the drawn input pair: its vip track ran the whole length of the XM1 XM2 XM2 XM1 row and
 vin only across the middle, 1.35 fF apart (doc/failures.rst). With both tracks drawn to one span the
 bench gives 0.072 LSB at ff_hot_low_vdd (``signoff sim signoff/crossings.toml sampling --corner
-ff_hot_low_vdd``, commit 2ac195a, 2026-12-25). The table above keeps the figure of the earlier run;
-the other crossings were not run again after the change.
+ff_hot_low_vdd``, commit 2ac195a, 2026-12-25), and the full run of the table 0.072 LSB there and at
+most 0.063 LSB at the other crossings.
 
 Run time
 --------
 
-With two benches at a time beside other simulations on the same machine, the slowest run of each
-bench was:
+With four benches at a time on the same machine, the slowest run of each bench was (from the times of
+each run's deck and log files):
 
 .. list-table::
    :header-rows: 1
@@ -305,22 +307,22 @@ bench was:
      - Slowest run
      - Crossing
    * - sampling
-     - 215 s
+     - 258 s
      - ff_high_rc_cold
    * - loop
-     - 107 s
+     - 94 s
      - ss_low_rc_cold
    * - drivers
-     - 65 s
+     - 66 s
      - ff_high_rc_cold
    * - comparator
-     - 30 s
-     - ss_low_rc_cold
-   * - startup
-     - 16 s
+     - 31 s
      - ss_cold_high_vdd
+   * - startup
+     - 13 s
+     - ff_high_rc_cold
    * - settle
-     - 12 s
+     - 13 s
      - ss_low_rc_hot
    * - phases
      - 11 s
