@@ -362,7 +362,10 @@ proc draw {cell out} {
 
         # The local nets of a channel share one span, so that the tracks of
         # a pair drawn as ABBA are as long as each other.
-        set local_xs [lmap t $list {expr {[lindex $t 1] in $local ? [lindex $t 2] : [continue]}}]
+        set local_xs {}
+        foreach t $list {
+            if {[lindex $t 1] in $local} {lappend local_xs [lindex $t 2]}
+        }
         foreach key [channel_tracks $list] {
             set yk [expr {$ytrack + $index * $rule(track_pitch)}]
             incr index
