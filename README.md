@@ -25,7 +25,7 @@ The residue amplifier core is drawn in Magic, and the converter benches simulate
 
 <!-- results table: written by tools/results_table.py -->
 
-From .ci/run on a fresh clone of commit aaeb53e on 2026-12-25 (wall time 1014 s). Status says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist; the common-mode configurations of the loop bench and the tail bench instantiate its two halves, which stay schematic, and every other block is schematic.
+From .ci/run on a fresh clone of commit 6c316b1 on 2026-12-25 (wall time 1001 s). Status says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist; the common-mode configurations of the loop bench and the tail bench instantiate its two halves, which stay schematic, and every other block is schematic.
 
 | Configuration | Row | Limit | At tt | Worst | Where | Status |
 |---|---|---|---|---|---|---|
@@ -111,7 +111,7 @@ The deck's CPU time is not halved. `tools/deck_cpu.sh` ran the deck of commit 8d
 commit 610130f side by side at tt on 2026-12-25: 374 s and 492 s of CPU, 50,653 and 51,524 accepted time
 points (about 390 and 397 a clock). The later deck is slower because the drawn core brings its wiring
 capacitance and the comparator pairs are twice as wide. In the CI run of the results table the converter
-runs took 607 s at tt, 583 s at ss_cold, 607 s at ss_hot and 771 s at ff_cold, with 51,470 to 53,451
+runs took 581 s at tt, 616 s at ss_cold, 572 s at ss_hot and 747 s at ff_cold, with 51,470 to 53,451
 accepted and 19,023 to 20,029 rejected time points and 295,487 to 420,207 Newton iterations (ngspice's
 rusage, printed by .ci/run). The time goes into the first 10 ns after each clock edge, where the phase
 generator, the drivers and the comparators switch, and three quarters of it into device evaluation.
