@@ -105,7 +105,8 @@ while n < 64
       end
     end
   end
-  if n > 39
+  * CAL_DONE rises with the weights, at the fall in clock 10 of the first frame
+  if n > 49
     let want_done = 1
   end
 

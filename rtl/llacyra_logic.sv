@@ -72,7 +72,9 @@ module llacyra_logic #(
     else decision = 2'sd0;
   end
 
-  calibration calibration (
+  calibration #(
+      .CAL_PAIRS(CAL_PAIRS)
+  ) calibration (
       .clk               (clk),
       .reset_n           (reset_n),
       .decision          (decision),
@@ -98,6 +100,7 @@ module llacyra_logic #(
       .strobe_read       (strobe_read),
       .strobe_calibration(strobe_calibration),
       .weights           (weights),
+      .cal_done          (cal_done),
       .dout              (dout)
   );
 

@@ -70,9 +70,16 @@ module sequence_test;
   int  frame_strobe;
   real weight_scale = 1.0;
 
-  int  cal_decisions [1:15];
-  int  cal_strobe;
-  int  cal_check_due;
+  // Calibration pairs with e2 to e(j-1) = 1, ej = 2, the rest 0 and equal
+  // strobes give S0 = 2^16 exactly, so epsilon is zero and the weights stay
+  // radix-2.
+  int     pair_a [2:15];
+  int     pair_e [2:15];
+  int     pair_strobe;
+  int     cal_strobe;
+  longint expected_sum1;
+  int     pairs_read;
+  int     register_check;
 
   // directed patterns: decisions d1 to d10, b, and the code worked out by hand
   int directed_decisions [0:DIRECTED-1][1:10];
@@ -166,11 +173,40 @@ module sequence_test;
     return int'($urandom % 3) - 1;
   endfunction
 
+  function automatic bit nominal_weights();
+    for (int k = 2; k <= 10; k++)
+      if (`CORE.weights[k] !== 20'(1 << (20 - k))) return 1'b0;
+    return 1'b1;
+  endfunction
+
   task automatic check_reset_levels(input string where);
     checks++;
     if ({fp, frc, last, amp, cal, samp} !== 6'b001000 || cal_done !== 1'b0 || dout !== 10'd512)
       fail($sformatf("%s: levels %b, CAL_DONE %b, DOUT %0d right after reset", where,
                      {fp, frc, last, amp, cal, samp}, cal_done, dout));
+    checks++;
+    if (!nominal_weights()) fail($sformatf("%s: weights are not radix-2 in reset", where));
+  endtask
+
+  // a new zero-epsilon pattern at the start of frame A
+  task automatic new_pair();
+    int j;
+    j = 2 + $urandom % 14;
+    for (int k = 2; k <= 15; k++) begin
+      pair_e[k] = k < j ? 1 : (k == j ? 2 : 0);
+      case (pair_e[k])
+        2: pair_a[k] = 1;
+        1: pair_a[k] = $urandom % 2;
+        default: pair_a[k] = random_decision();
+      endcase
+    end
+    pair_strobe = $urandom % 2;
+  endtask
+
+  // sums the logic must hold once b of frame B is read
+  task automatic count_pair();
+    pairs_read++;
+    for (int k = 2; k <= 15; k++) expected_sum1 += pair_e[k] * (k - 1) * (longint'(1) << (17 - k));
   endtask
 
   // Checks at the CLK rise, then drives this clock's decisions a little
@@ -195,6 +231,7 @@ module sequence_test;
 
   task automatic drive_clock();
     int p, c, frame;
+    bit second;
     p = position(running_falls);
     if (p < 0) begin
       up = $urandom % 2;
@@ -202,36 +239,42 @@ module sequence_test;
       b  = $urandom % 2;
     end else if (p < CAL_CLOCKS) begin
       c = p % 16;
+      second = (p / 16) % 2 == 1;
       if (c == 0) begin
-        cal_strobe = $urandom % 2;
-        b = cal_strobe;
-        cal_check_due = p >= 16;
+        if (p == 0) begin
+          expected_sum1 = 0;
+          pairs_read = 0;
+        end
+        b = p > 0 ? cal_strobe : $urandom % 2;
+        register_check = p == 0 ? 0 : (second ? 1 : 2);
+        if (register_check == 2) count_pair();
+        if (!second) new_pair();
         drive_decision(random_decision());
       end else if (c == 1) begin
         // comparator levels that the forced d1 must override
-        cal_decisions[1] = (p / 16) % 2;
         up = $urandom % 2;
         dn = $urandom % 2;
       end else begin
-        cal_decisions[c] = random_decision();
-        drive_decision(cal_decisions[c]);
+        drive_decision(second ? pair_a[c] - pair_e[c] : pair_a[c]);
       end
+      cal_strobe = pair_strobe;
     end else begin
       frame = (p - CAL_CLOCKS) / 11;
       c = (p - CAL_CLOCKS) % 11;
+      register_check = 0;
       if (c == 0) begin
         if (frame == 0) begin
-          cal_strobe = $urandom % 2;
           b = cal_strobe;
-          cal_check_due = 1;
+          register_check = 2;
+          count_pair();
         end else begin
           b = frame_strobe;
           code_due = reference_code();
-          cal_check_due = 0;
         end
         start_frame(frame);
         drive_decision(random_decision());
       end else begin
+        if (c == 1) force_weights(frame);
         drive_decision(frame_decisions[c]);
       end
     end
@@ -239,12 +282,13 @@ module sequence_test;
 
   // Two frames run with weights forced 25 % high, so the sum passes both
   // ends of the range and only the clamp keeps the code from wrapping. A
-  // third shows that the code uses the weight registers.
+  // third shows that the code uses the weight registers. The force changes
+  // in clock 1, after the previous frame's code is formed.
   localparam int CLAMP_FRAME = DIRECTED + 4;
 
   logic [10:2][19:0] forced_weights;
 
-  task automatic start_frame(input int frame);
+  task automatic force_weights(input int frame);
     if (frame == CLAMP_FRAME) begin
       for (int k = 2; k <= 10; k++) forced_weights[k] = 20'((5 << (20 - k)) / 4);
       force `CORE.weights = forced_weights;
@@ -253,7 +297,9 @@ module sequence_test;
       release `CORE.weights;
       weight_scale = 1.0;
     end
+  endtask
 
+  task automatic start_frame(input int frame);
     if (frame < DIRECTED) begin
       for (int k = 1; k <= 10; k++) frame_decisions[k] = directed_decisions[frame][k];
       frame_strobe = directed_strobe[frame];
@@ -281,22 +327,31 @@ module sequence_test;
     int p, c;
     p = position(running_falls);
     if (p >= CAL_CLOCKS && (p - CAL_CLOCKS) % 11 == 0 && p > CAL_CLOCKS) expected_code = code_due;
-    if (p == CAL_CLOCKS) expected_done = 1'b1;
+    if (p == CAL_CLOCKS + 10) expected_done = 1'b1;
     if (rst_n && en) running_falls++;
     else running_falls = 0;
   endtask
 
-  // frame registers after the fall that reads b of a calibration frame
-  task automatic check_frame_registers();
-    if (!cal_check_due) return;
-    cal_check_due = 0;
-    checks++;
-    for (int k = 1; k <= 15; k++)
-      if (`CORE.calibration.frame_decisions[k] !== 2'(cal_decisions[k]))
-        fail($sformatf("calibration frame register d%0d = %0d, expected %0d", k,
-                       $signed(`CORE.calibration.frame_decisions[k]), cal_decisions[k]));
-    if (`CORE.calibration.frame_strobe !== 1'(cal_strobe))
-      fail("calibration frame register b differs");
+  // Frame A's store after the fall that reads its b, and the pair sums
+  // after the fall that reads b of frame B.
+  task automatic check_calibration_registers();
+    if (register_check == 1) begin
+      checks++;
+      for (int k = 2; k <= 15; k++)
+        if (`CORE.calibration.frame_decisions[k] !== 2'(pair_a[k]))
+          fail($sformatf("frame A register d%0d = %0d, expected %0d", k,
+                         $signed(`CORE.calibration.frame_decisions[k]), pair_a[k]));
+      if (`CORE.calibration.frame_strobe !== 1'(pair_strobe))
+        fail("frame A register b differs");
+    end else if (register_check == 2) begin
+      checks++;
+      if (`CORE.calibration.sum0 !== 22'(pairs_read << 16) ||
+          `CORE.calibration.sum1 !== 23'(expected_sum1))
+        fail($sformatf("after %0d pairs the sums are %0d and %0d, expected %0d and %0d",
+                       pairs_read, $signed(`CORE.calibration.sum0),
+                       $signed(`CORE.calibration.sum1), pairs_read << 16, expected_sum1));
+    end
+    register_check = 0;
   endtask
 
   // Checks start after the first CLK fall, because Icarus sees no reset
@@ -315,7 +370,7 @@ module sequence_test;
       clocked = 1'b1;
       fall_update();
       #1;
-      check_frame_registers();
+      check_calibration_registers();
       if (cal_done === 1'b1 && !done_seen) begin
         done_seen  = 1'b1;
         done_falls = running_falls;
@@ -340,7 +395,7 @@ module sequence_test;
       expected_code = 512;
       expected_done = 1'b0;
       done_seen = 1'b0;
-      cal_check_due = 0;
+      register_check = 0;
     end
     if (dropped) begin
       #1;
@@ -348,9 +403,10 @@ module sequence_test;
     end
   endtask
 
-  localparam int TO_DONE = 3 + WAIT_CLOCKS + CAL_CLOCKS;
+  localparam int TO_DONE = 3 + WAIT_CLOCKS + CAL_CLOCKS + 10;
 
-  // CAL_DONE must rise at the fall in clock 0 of the first conversion frame
+  // CAL_DONE must rise at the fall in clock 10 of the first conversion frame,
+  // with the radix-2 weights that zero epsilon gives.
   task automatic check_done_time(input string where);
     checks++;
     if (!done_seen) fail($sformatf("%s: CAL_DONE never rose", where));
@@ -358,6 +414,15 @@ module sequence_test;
       fail($sformatf("%s: CAL_DONE rose %0d falls after release, expected %0d", where,
                      done_falls, TO_DONE));
     else $display("%s: CAL_DONE after %0d falls", where, done_falls);
+    checks++;
+    if (!nominal_weights()) fail($sformatf("%s: calibrated weights are not radix-2", where));
+  endtask
+
+  // the pulses meant for the divider run must land in it
+  task automatic check_dividing(input string where);
+    checks++;
+    if (`CORE.calibration.step < 2 || `CORE.calibration.step > 9)
+      fail($sformatf("%s: divider step %0d, not in its run", where, `CORE.calibration.step));
   endtask
 
   int seed = SEED;
@@ -403,6 +468,22 @@ module sequence_test;
     #(HALF) set_pins(1'b1, 1'b1, "EN pulse in calibration");
     wait_clocks(TO_DONE + 2);
     check_done_time("EN pulse in calibration");
+
+    // RST_N pulse and EN pulse while the divider runs
+    wait_clocks(11 * 2);
+    #(HALF / 2) set_pins(1'b0, 1'b1, "RST_N low");
+    wait_clocks(1);
+    #(HALF / 2) set_pins(1'b1, 1'b1, "release");
+    wait_clocks(2 + WAIT_CLOCKS + CAL_CLOCKS + 4);
+    #(HALF / 2) check_dividing("RST_N pulse in the divider run");
+    set_pins(1'b0, 1'b1, "RST_N pulse in the divider run");
+    #20 set_pins(1'b1, 1'b1, "RST_N pulse in the divider run");
+    wait_clocks(2 + WAIT_CLOCKS + CAL_CLOCKS + 7);
+    #(HALF / 2) check_dividing("EN pulse in the divider run");
+    set_pins(1'b1, 1'b0, "EN pulse in the divider run");
+    #(HALF) set_pins(1'b1, 1'b1, "EN pulse in the divider run");
+    wait_clocks(TO_DONE + 2);
+    check_done_time("EN pulse in the divider run");
 
     // RST_N before EN
     wait_clocks(11 * 2);
