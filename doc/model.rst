@@ -1,0 +1,240 @@
+Converter model
+===============
+
+The model in model/ converts with the same stage operations as the circuit, one clock at a time, and its
+parameters come from simulations of the project's own cells at the corner and mismatch sample that signoff
+gives the model bench. Decisions, calibration and code assembly use the integer arithmetic of the logic
+(model/arithmetic.py), so a model code is the code the logic would put out for the same decisions. The
+model runs on numpy alone.
+
+Stage equations
+---------------
+
+Residues are differential voltages, V = 0.8 V, and each half of the MDAC has its own
+G = 1 + Cs/Cf. A conversion runs as follows.
+
+Sampling. Cs and Cf track the input through the 1 kΩ source and hold
+
+    x_s = x − τ·dx/dt + n_s,  τ = 1 kΩ · (Cs + Cf),  n_s² = kT/(Cs + Cf)_p + kT/(Cs + Cf)_n.
+
+In clock 0 φ2 the OTA holds x_s with Cs and Cf in feedback, its output is u = x_s + v_x(u), and the
+comparators decide d1 on u.
+
+Amplify (clocks 1 to 9). The charge transfer is
+
+    q = ½(G_p + G_n)·s − a·d·V + (G_p − G_n)·c(h'),  a = ½(Cs/Cf_p + Cs/Cf_n),
+
+where s is what Cs and Cf sampled, h' the output they sampled it from and c(h') that output's
+common-mode error. The last term is how a common-mode error turns differential through the mismatch of the
+two halves. At the end of the 165 ns amplify window the output is
+
+    r = ℓ + e_S(ℓ − h') + n_a,  ℓ = q + β⁻¹·v_x0 + e_L(q).
+
+β⁻¹·v_x0 is the offset that the OTA's summing node adds, e_L is the error of finite and compressing gain
+at the output's level, e_S is what a large step from the previous output leaves unsettled, and n_a is the
+amplifier's noise. The output is clipped at the largest swing that the staircase reached.
+
+Hold. CH in feedback gives h = r + v_x(h) + n_h with n_h² = kT/CH_p + kT/CH_n, and Cs and Cf sample
+h with n_s of their own.
+
+Decisions. d = +1 when h > V/4 + o_up, −1 when h < −V/4 + o_dn, else 0. The second strobe reads the last
+held residue against o_zero, V/2 + o_plus or −V/2 + o_minus as d10 is 0, +1 or −1.
+
+Calibration frames sample x = V/4 − 24 mV, the taps at VCM ± V/8 less the 12 mV a side that the design
+review's note after its table gives for the tap capacitors' recovery, force d1 to 0 and to +1 and run 14
+residue cycles. The pairs go through the logic's sums, E and weights, and conversion frames through its code
+assembly.
+
+Parameters
+----------
+
+The model bench (``python3 -m model.bench``, the command bench "model") runs four decks one after the
+other, each with signoff's header and cells and one ngspice thread, through ``model.blocks.measure``. The
+whole-converter bench calls the same function at its own corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - How it is read
+   * - Cs, Cf of each half, CH
+     - benches/model_capacitors.sp, the MDAC cell with every switch open
+     - current into each plate at 1 MHz with the summing node driven, so overlap of the open switches counts
+   * - e_L, e_S, v_x, c, β⁻¹, v_x0, swing
+     - benches/model_amplify.sp, ota_core and bias with the settling bench's amplify network
+     - a 38-clock staircase on the Cs bottom plates: a walk from −1 V to +1 V in 0.1 V steps gives e_L by
+       level, jumps between ±a gives e_S for steps of 0.2 to 0.9 V, and the end of each clock gives v_x
+       and c by level and β⁻¹ from the error against the summing node's move
+   * - n_a (estimate)
+     - benches/model_noise.sp, .noise of the amplify configuration with the default solver
+     - output spectrum from 1 kHz to 10 GHz, integrated by the model
+   * - comparator offsets
+     - benches/comparator_offset.sp, the project's offset bench
+     - trip points at +V/4, −V/4, 0, +V/2 and −V/2
+   * - kT/C
+     - the capacitors above and the header's .temp
+     -
+
+In a run of the noise deck at ss_hot on 2026-12-26, ngspice's own integrated noise (onoise_total) read
+4·10⁻⁴ V² for a spectrum that integrates to 1.6·10⁻⁷ V², so the noise deck writes the spectrum and the
+model integrates it. The amplifier noise and
+everything derived from it are estimates, because ngspice has no periodic noise analysis. The model leaves
+out the comparators' noise and kickback, switch charge injection, the transfer configuration's own noise
+and settling, and the charge that the summing node's parasitic carries from one phase to the next.
+
+Figures
+-------
+
+The bench calibrates with 16 pairs and noise, converts a −1 dBFS sine of 819 periods in 4096 conversions
+(49.98 kHz) for ``sndr_db``, and a noiseless ramp 40 mV past both ends with 32 conversions a code for
+``dnl_lsb`` and ``inl_lsb`` (histogram, end-point line, 1/32 LSB resolution). Noise draws are seeded from
+SIGNOFF_SEED. The other figures are the calibrated ``epsilon`` (E/2²⁰), ``epsilon_stage`` (from the
+stage's cycle gain), ``noise_estimate_v2`` (input-referred), ``amp_noise_estimate_v2``, the capacitor
+ratios, ``amp_gain_db``, ``inverse_beta``, the summing-node offset, ``settle_error_mv`` (the 0.8 V step at
+165 ns against the end of its clock), ``common_mode_mv`` and the five offsets.
+
+``signoff sim signoff/adc.toml model --corner ss_hot -j 2`` on 2026-12-26 gave these figures of the model
+on the schematic MDAC, comparator, ladder and bias and the extracted ota_core, 8 mismatch samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - SNDR (dB)
+     - DNL (LSB)
+     - INL (LSB)
+     - epsilon
+     - noise (V², estimate)
+     - gain (dB)
+     - 0.8 V step (mV)
+     - block time (s)
+   * - 1
+     - 59.49
+     - 0.281
+     - 0.504
+     - 9.45e-4
+     - 7.70e-8
+     - 74.5
+     - 0.20
+     - 39.5
+   * - 2
+     - 59.23
+     - 0.281
+     - 0.456
+     - 1.59e-3
+     - 7.75e-8
+     - 75.3
+     - 0.15
+     - 38.8
+   * - 3
+     - 59.35
+     - 0.250
+     - 0.355
+     - 4.07e-4
+     - 7.76e-8
+     - 76.6
+     - 0.43
+     - 41.2
+   * - 4
+     - 59.22
+     - 0.282
+     - 0.468
+     - 6.23e-4
+     - 7.81e-8
+     - 75.9
+     - 0.28
+     - 38.8
+   * - 5
+     - 59.46
+     - 0.281
+     - 0.453
+     - 1.15e-3
+     - 7.42e-8
+     - 74.3
+     - 0.04
+     - 38.4
+   * - 6
+     - 59.40
+     - 0.250
+     - 0.406
+     - 6.69e-4
+     - 7.61e-8
+     - 76.2
+     - 0.09
+     - 40.5
+   * - 7
+     - 59.21
+     - 0.281
+     - 0.490
+     - 1.21e-3
+     - 7.67e-8
+     - 73.9
+     - 0.02
+     - 38.0
+   * - 8
+     - 59.06
+     - 0.281
+     - 0.283
+     - 1.43e-3
+     - 8.63e-8
+     - 71.4
+     - 1.47
+     - 40.1
+
+The rows model_sndr, model_dnl and model_inl are met, and the stretch SNDR of 59 dB is met with 0.06 dB to
+spare. The DNL of 0.25 to 0.28 LSB is the quarter-LSB spacing of the fine levels once the weights are
+fractional. The block simulations took 38 to 41 s a sample with two samples running side by side (24 to
+26 s the staircase, 12 to 16 s the offset search, about 1 s the noise and under 1 s the capacitors).
+
+The ramp is converted without noise, so that its histogram gives the static transfer of the calibrated
+converter, while calibration and the sine carry the noise. An earlier version of the bench converted the
+ramp with noise at 32 conversions a code (the same ``signoff sim`` command, 2026-12-26). The hits of each
+code then scattered by about 0.08 LSB rms, and the largest DNL read 0.28 to 0.50 LSB on the same
+calibrations.
+
+The input-referred noise estimate of 7.4 to 8.6·10⁻⁸ V² is above the architecture's budget of
+6·10⁻⁸ V². Of it, 1.45·10⁻⁸ V² is the sampling kT/C and most of the rest is the amplifier's output noise
+of 1.5 to 1.9·10⁻⁷ V² in the amplify configuration, which enters at a quarter in the first cycle.
+
+Calibration noise
+-----------------
+
+``make calibration-noise`` (mk/model.mk) runs the block simulations of two ss_hot samples and 200 noise
+seeds of 16-pair calibration on each, and compares three sigma of the estimate's spread with the target of
+6.6·10⁻⁴ from the design review's R7. On 2026-12-26 it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Noise (V², estimate)
+     - Noiseless epsilon
+     - Sigma
+     - Three sigma
+     - Largest of 200
+   * - 1
+     - 7.70e-8
+     - 9.53e-4
+     - 2.32e-4
+     - 6.96e-4
+     - 6.29e-4
+   * - 2
+     - 7.75e-8
+     - 1.11e-3
+     - 2.28e-4
+     - 6.82e-4
+     - 6.09e-4
+
+Both miss the target by about 5 %, and the target exits with an error. The spread follows the noise
+estimate, which is above its budget. At the budget of 6·10⁻⁸ V² the same spread would scale to about
+2.0·10⁻⁴ sigma, inside the target.
+
+Planted fault
+-------------
+
+tests/faults/mdac_cs_width_slip.patch types the width of Cs as 1.21 µm for 12.1 µm. The capacitor deck then
+reads Cs of 40 fF, the stage's radix falls to about 1.1 and calibration saturates at E = 2¹⁵ − 1. On a copy
+of the tree with the patch applied, ``signoff sim signoff/adc.toml model --corner ss_hot -j 2`` on
+2026-12-26 gave an SNDR of 13.1 to 13.5 dB, DNL of 99 to 111 LSB and INL of 157 to 200 LSB over the 8
+samples, so model_sndr fails, where the clean tree gives 59.06 dB or more.

@@ -1,0 +1,252 @@
+"""Block simulations that give the converter model its parameters."""
+
+import json
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from measure.fit import MeasureError
+from measure.wrdata import read_columns
+from model.stage import Offsets
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
+
+# the settings that signoff gives every deck
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+# The OTA has 165 ns of phi1 to settle a residue step.
+SETTLE_TIME = 165e-9
+# static values are read this long before the next step
+END_MARGIN = 2e-9
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+@dataclass
+class Staircase:
+    """Residue steps of the amplify configuration: one entry a step, in V."""
+    settled: np.ndarray      # output at the end of the amplify window
+    step: np.ndarray         # settled output less the output before the step
+    error: np.ndarray        # settled output less the ideal charge transfer
+    final: np.ndarray        # output just before the next step
+    final_error: np.ndarray  # final output less the ideal charge transfer
+    summing: np.ndarray      # summing-node difference just before the next step
+    common: np.ndarray       # output common mode less VCM just before the next step
+    summing_reset: float     # summing-node difference before the first step
+
+
+@dataclass
+class Parameters:
+    """What the block simulations gave, in SI units."""
+    corner: str
+    temperature: float
+    capacitors: dict
+    staircase: Staircase
+    amp_noise_v2: float
+    offsets: Offsets
+    seconds: dict = field(default_factory=dict)
+
+
+def compose(deck, header, netlist):
+    """A deck of the project with signoff's header and cells after its title line."""
+    try:
+        lines = open(deck).read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read {deck}: {error}")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body + [".end", ""])
+
+
+def run_deck(name, deck, header, netlist, folder, outputs=()):
+    """Run one deck with ngspice in folder; its log, or MeasureError when ngspice fails.
+
+    The files that the deck writes are removed first, so that a run that stops early leaves none behind.
+    """
+    for output in outputs:
+        if os.path.exists(os.path.join(folder, output)):
+            os.remove(os.path.join(folder, output))
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(compose(deck, header, netlist))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(SPICEINIT) + "\n")
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    log = open(log_path).read()
+    if status != 0:
+        raise MeasureError(f"ngspice exited with {status} on {name}.sp, see {log_path}")
+    if errors := [line for line in log.split("\n") if re.match(r"\s*error", line, re.IGNORECASE)]:
+        raise MeasureError(f"{name}.sp: {errors[0].strip()}")
+    return log
+
+
+def figures(log, names, deck):
+    """The values that a log prints as 'name = number' for each of names."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{re.escape(name)}\s*=\s*({NUMBER})\s*$", log, re.MULTILINE)
+        if not values:
+            raise MeasureError(f"{deck} printed no {name}")
+        found[name] = float(values[-1])
+        if not np.isfinite(found[name]):
+            raise MeasureError(f"{deck} printed {name} = {values[-1]}")
+    return found
+
+
+def header_value(header, keyword):
+    """A value that signoff's header sets, such as .temp."""
+    try:
+        text = open(header).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {header}: {error}")
+    match = re.search(rf"^\.{keyword}\s+({NUMBER})", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise MeasureError(f"{header} sets no .{keyword}")
+    return float(match.group(1))
+
+
+def corner_name(header):
+    """The corner and sample that signoff names in the header's first line."""
+    try:
+        first = open(header).readline()
+    except OSError as error:
+        raise MeasureError(f"cannot read {header}: {error}")
+    return first.strip().lstrip("*").strip() or "unnamed"
+
+
+def capacitors(header, netlist, folder):
+    log = run_deck("model_capacitors", os.path.join(BENCHES, "model_capacitors.sp"), header, netlist, folder)
+    values = figures(log, ["cs_p", "cf_p", "cs_n", "cf_n", "ch_p", "ch_n"], "model_capacitors.sp")
+    if not all(0 < value < 1e-9 for value in values.values()):
+        raise MeasureError(f"model_capacitors.sp gave capacitors that no MDAC has: {values}")
+    return values
+
+
+def staircase_of(columns, schedule, ratio):
+    """The staircase's steps from the amplify deck's columns and its step times."""
+    needed = ["time", "output", "summing", "common", "bottom"]
+    if missing := [name for name in needed if name not in columns]:
+        raise MeasureError(f"the amplify run wrote no column {', '.join(missing)}")
+    data = {name: np.asarray(columns[name], dtype=float) for name in needed}
+    if not all(np.all(np.isfinite(values)) for values in data.values()):
+        raise MeasureError("a value of the amplify run is not a finite number")
+    time = data["time"]
+    start, hold, count = schedule["step_start"], schedule["step_hold"], int(round(schedule["step_count"]))
+    if count < 8 or hold <= SETTLE_TIME + END_MARGIN:
+        raise MeasureError(f"the amplify schedule of {count} steps every {hold:.3g} s measures nothing")
+    if time[-1] < start + count * hold - END_MARGIN:
+        raise MeasureError(f"the amplify run stops at {time[-1]:.4g} s, before its last step ends")
+
+    def at(name, moment):
+        return float(np.interp(moment, time, data[name]))
+
+    reference = start - END_MARGIN
+    output_reset, bottom_reset = at("output", reference), at("bottom", reference)
+
+    def ideal(moment):
+        return output_reset - ratio * (at("bottom", moment) - bottom_reset)
+
+    rows = []
+    before = output_reset
+    for number in range(count):
+        edge = start + number * hold
+        settle, end = edge + SETTLE_TIME, edge + hold - END_MARGIN
+        settled, final = at("output", settle), at("output", end)
+        rows.append((settled, settled - before, settled - ideal(settle), final, final - ideal(end),
+                     at("summing", end), at("common", end)))
+        before = final
+    columns_of = np.array(rows).T
+    return Staircase(*columns_of, summing_reset=at("summing", reference))
+
+
+def amplifier(header, netlist, folder):
+    log = run_deck("model_amplify", os.path.join(BENCHES, "model_amplify.sp"), header, netlist, folder,
+                   outputs=["amplify.txt"])
+    schedule = figures(log, ["step_start", "step_hold", "step_count"], "model_amplify.sp")
+    bench = figures(log, ["bench_cs_p", "bench_cf_p", "bench_cs_n", "bench_cf_n"], "model_amplify.sp")
+    ratio = (bench["bench_cs_p"] / bench["bench_cf_p"] + bench["bench_cs_n"] / bench["bench_cf_n"]) / 2
+    return staircase_of(read_columns(os.path.join(folder, "amplify.txt")), schedule, ratio)
+
+
+def integrated_noise(columns, low=1e3):
+    """Output noise power in V^2 from an onoise_spectrum column in V/sqrt(Hz), from low upward."""
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in columns:
+            raise MeasureError(f"the noise run wrote no column {name}")
+    frequency = np.asarray(columns["frequency"], dtype=float)
+    density = np.asarray(columns["onoise_spectrum"], dtype=float)
+    if frequency.size < 10 or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("the noise spectrum is short, negative or not a number")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the noise spectrum's frequencies do not rise")
+    keep = frequency >= low
+    return float(np.trapezoid(density[keep] ** 2, frequency[keep]))
+
+
+def amplifier_noise(header, netlist, folder):
+    run_deck("model_noise", os.path.join(BENCHES, "model_noise.sp"), header, netlist, folder, outputs=["noise.txt"])
+    return integrated_noise(read_columns(os.path.join(folder, "noise.txt")))
+
+
+OFFSET_NAMES = {"up_norm": "offset_up_norm_mv", "dn_norm": "offset_dn_norm_mv", "up_zero": "offset_up_zero_mv",
+                "up_plus": "offset_up_plus_mv", "up_minus": "offset_up_minus_mv"}
+
+
+def comparator_offsets(header, netlist, folder):
+    """Trip-point offsets from the project's comparator offset bench, in V."""
+    log = run_deck("comparator_offset", os.path.join(BENCHES, "comparator_offset.sp"), header, netlist, folder)
+    values = figures(log, list(OFFSET_NAMES.values()), "comparator_offset.sp")
+    return Offsets(**{key: values[name] / 1000 for key, name in OFFSET_NAMES.items()})
+
+
+def measure(header, netlist, folder):
+    """Parameters of the converter model from block simulations on signoff's header and cells."""
+    os.makedirs(folder, exist_ok=True)
+    header, netlist = os.path.abspath(header), os.path.abspath(netlist)
+    seconds = {}
+
+    def timed(name, function):
+        begin = time.monotonic()
+        result = function(header, netlist, folder)
+        seconds[name] = time.monotonic() - begin
+        return result
+
+    capacitor_values = timed("capacitors", capacitors)
+    staircase = timed("amplify", amplifier)
+    noise = timed("noise", amplifier_noise)
+    offsets = timed("comparator", comparator_offsets)
+    return Parameters(corner=corner_name(header), temperature=header_value(header, "temp") + 273.15,
+                      capacitors=capacitor_values, staircase=staircase, amp_noise_v2=noise, offsets=offsets,
+                      seconds=seconds)
+
+
+def save(parameters, path):
+    """Parameters as JSON, for studies that reuse one corner's block simulations."""
+    staircase = {name: (value.tolist() if isinstance(value, np.ndarray) else value)
+                 for name, value in vars(parameters.staircase).items()}
+    record = {"corner": parameters.corner, "temperature": parameters.temperature,
+              "capacitors": parameters.capacitors, "staircase": staircase,
+              "amp_noise_v2": parameters.amp_noise_v2, "offsets": vars(parameters.offsets),
+              "seconds": parameters.seconds}
+    with open(path, "w") as handle:
+        json.dump(record, handle, indent=1)
+
+
+def load(path):
+    try:
+        record = json.load(open(path))
+        staircase = Staircase(**{name: (np.asarray(value) if isinstance(value, list) else value)
+                                 for name, value in record["staircase"].items()})
+        return Parameters(corner=record["corner"], temperature=record["temperature"],
+                          capacitors=record["capacitors"], staircase=staircase,
+                          amp_noise_v2=record["amp_noise_v2"], offsets=Offsets(**record["offsets"]),
+                          seconds=record.get("seconds", {}))
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"cannot read model parameters from {path}: {error}")

@@ -1,0 +1,155 @@
+import numpy as np
+import pytest
+
+from measure.fit import MeasureError
+from model.blocks import (SETTLE_TIME, Parameters, compose, figures, integrated_noise, load, save,
+                          staircase_of)
+from model.converter import cycle_gain, dc_codes, inverse_beta, stage_from
+from model.stage import Offsets
+
+START, HOLD = 150e-9, 364e-9
+TAU = 20e-9
+GAIN = 3000.0
+BETA = 1 / 2.5
+RATIO = 1.002
+OFFSET = 2e-3
+WALK = [-1.0, -1.0] + [round(-0.9 + 0.1 * k, 2) for k in range(20)]
+JUMPS = [0.1, -0.1, 0.2, -0.2, 0.3, -0.3, 0.4, -0.4, 0.0]
+
+
+def settled_output(level):
+    """Output of a stage with an OTA of finite gain and input offset, for an ideal level."""
+    return (level + OFFSET / BETA) / (1 + 1 / (BETA * GAIN))
+
+
+def synthetic_columns(levels, step=0.1e-9):
+    """A staircase run: the Cs bottoms step, the output settles with TAU, the summing node follows the output."""
+    time = np.arange(0, START + len(levels) * HOLD + 1e-9, step)
+    bottom = np.zeros_like(time)
+    target = np.full_like(time, settled_output(0.0))
+    output = target.copy()
+    previous = settled_output(0.0)
+    for number, level in enumerate(levels):
+        edge = START + number * HOLD
+        after = time >= edge
+        bottom[after] = -level / RATIO
+        end = settled_output(level)
+        output[after] = end - (end - previous) * np.exp(-(time[after] - edge) / TAU)
+        previous = end
+    summing = OFFSET - output / GAIN
+    common = 0.01 * output ** 2
+    return {"time": list(time), "output": list(output), "summing": list(summing), "common": list(common),
+            "bottom": list(bottom)}
+
+
+def synthetic_staircase(levels=WALK + JUMPS):
+    schedule = {"step_start": START, "step_hold": HOLD, "step_count": len(levels)}
+    return staircase_of(synthetic_columns(levels), schedule, RATIO)
+
+
+def test_staircase_reads_steps_errors_and_levels():
+    staircase = synthetic_staircase()
+    levels = np.array(WALK + JUMPS)
+    assert staircase.final == pytest.approx(settled_output(levels), abs=1e-7)
+    # the reset reference already holds the offset, so errors count from there
+    expected = settled_output(levels) - settled_output(0.0) - levels
+    assert staircase.final_error == pytest.approx(expected, abs=1e-7)
+    steps = np.diff(np.concatenate([[settled_output(0.0)], settled_output(levels)]))
+    unsettled = -steps * np.exp(-SETTLE_TIME / TAU)
+    assert staircase.step == pytest.approx(steps + unsettled, abs=1e-6)
+    assert staircase.error == pytest.approx(expected + unsettled, abs=1e-6)
+    assert staircase.common == pytest.approx(0.01 * staircase.final ** 2, abs=1e-9)
+
+
+def test_inverse_beta_from_the_staircase():
+    assert inverse_beta(synthetic_staircase()) == pytest.approx(1 / BETA, rel=1e-3)
+
+
+def test_staircase_refuses_a_short_run():
+    columns = synthetic_columns(WALK)
+    schedule = {"step_start": START, "step_hold": HOLD, "step_count": len(WALK) + 3}
+    with pytest.raises(MeasureError):
+        staircase_of(columns, schedule, RATIO)
+    del columns["summing"]
+    with pytest.raises(MeasureError):
+        staircase_of(columns, {"step_start": START, "step_hold": HOLD, "step_count": len(WALK)}, RATIO)
+
+
+def synthetic_parameters():
+    capacitors = {"cs_p": 300e-15, "cf_p": 300e-15, "cs_n": 300e-15, "cf_n": 300e-15, "ch_p": 600e-15,
+                  "ch_n": 600e-15}
+    return Parameters(corner="test", temperature=358.15, capacitors=capacitors, staircase=synthetic_staircase(),
+                      amp_noise_v2=1e-7, offsets=Offsets())
+
+
+def test_stage_from_a_known_amplifier():
+    stage = stage_from(synthetic_parameters())
+    assert stage.gain == pytest.approx(2.0) and stage.dac == pytest.approx(1.0)
+    # Finite gain costs about (1/beta)/A in the amplify phase and 1/A in the hold, and a step from s to 2s
+    # leaves s exp(-t/tau) unsettled.
+    amplify_slope = 2 / (1 + 1 / (BETA * GAIN)) - np.exp(-SETTLE_TIME / TAU)
+    assert cycle_gain(stage) == pytest.approx(amplify_slope / (1 + 1 / GAIN), abs=2e-5)
+    assert stage.amplifier_noise == pytest.approx(np.sqrt(1e-7))
+
+
+def test_dc_codes_of_a_known_amplifier():
+    inputs = [-0.72 + k * 1.44 / 7 for k in range(8)]
+    codes = dc_codes(synthetic_parameters(), inputs, pairs=1)
+    # the offset of 2 mV at the summing node moves every residue by 5 mV, about 3.3 LSB at the input
+    ideal = [512 + x / 1.6 * 1024 for x in inputs]
+    shifts = [code - level for code, level in zip(codes, ideal)]
+    assert all(2 < shift < 5 for shift in shifts), shifts
+
+
+def test_parameters_survive_a_file(tmp_path):
+    parameters = synthetic_parameters()
+    save(parameters, tmp_path / "parameters.json")
+    again = load(tmp_path / "parameters.json")
+    assert again.staircase.error == pytest.approx(parameters.staircase.error)
+    assert again.offsets == parameters.offsets and again.capacitors == parameters.capacitors
+    (tmp_path / "broken.json").write_text("{")
+    with pytest.raises(MeasureError):
+        load(tmp_path / "broken.json")
+
+
+# deck output
+
+def test_figures_read_the_last_value_of_each_name():
+    log = "cs_p = 3.1E-13\nnoise\ncs_p = 3.2E-13\ncf_p = 2.9e-13\n"
+    assert figures(log, ["cs_p", "cf_p"], "deck") == {"cs_p": 3.2e-13, "cf_p": 2.9e-13}
+
+
+@pytest.mark.parametrize("log", ["cs_p = \n", "cs_p = nan\n", "cs_px = 1\n", "cf_p = 1\n"])
+def test_figures_refuse_missing_or_garbled_values(log):
+    with pytest.raises(MeasureError):
+        figures(log, ["cs_p"], "deck")
+
+
+def test_compose_puts_the_includes_after_the_title(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Title line\nR1 a 0 1k\n.end\n")
+    lines = compose(str(deck), "/h.spice", "/n.spice").split("\n")
+    assert lines[:4] == ["Title line", ".include /h.spice", ".include /n.spice", "R1 a 0 1k"]
+    assert lines.count(".end") == 1
+
+
+def test_integrated_noise_of_a_white_spectrum():
+    frequency = np.logspace(3, 9, 121)
+    density = np.full_like(frequency, 1e-8)
+    power = integrated_noise({"frequency": list(frequency), "onoise_spectrum": list(density)})
+    assert power == pytest.approx(1e-16 * (1e9 - 1e3), rel=1e-3)
+
+
+def test_integrated_noise_of_a_single_pole():
+    # 1e-8 V/sqrt(Hz) through a 1 MHz pole integrates to (pi/2) 1e-16 1e6
+    frequency = np.logspace(3, 11, 801)
+    density = 1e-8 / np.sqrt(1 + (frequency / 1e6) ** 2)
+    power = integrated_noise({"frequency": list(frequency), "onoise_spectrum": list(density)})
+    assert power == pytest.approx(np.pi / 2 * 1e-10, rel=0.02)
+
+
+@pytest.mark.parametrize("columns", [{"frequency": [1, 2]}, {"frequency": list(range(20)), "onoise_spectrum": [1] * 19 + [-1]},
+                                     {"frequency": list(range(20, 0, -1)), "onoise_spectrum": [1] * 20}])
+def test_integrated_noise_refuses_garbage(columns):
+    with pytest.raises(MeasureError):
+        integrated_noise(columns)
