@@ -11,6 +11,8 @@ all: logic layout
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
+include mk/model.mk
 
 sim: logic layout
 	$(SIGNOFF) sim signoff/adc.toml adc_dc --corner tt

@@ -54,5 +54,8 @@ let step_v = v_final - v_start
 let error_mv = 1000*abs(v_settle - v_final)
 print step_v
 print error_mv
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt vd
 .endc
 .end

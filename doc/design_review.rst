@@ -51,18 +51,20 @@ Findings on the plan
      - costs a row
      - Internal reset asserted whenever RST_N or EN is low, released through a two-flop synchroniser;
        every release restarts the wait and the calibration frames.
-     - Icarus sequence test (RST_N before EN, EN before RST_N, EN and RST_N pulses); the full R5 cases
-       come with the calibration logic.
+     - Icarus sequence test of make logic-test: RST_N before EN, EN before RST_N, EN and RST_N pulses in
+       calibration, in the divider run and in a conversion, each release recalibrating; row logic_reset.
    * - R6
      - Ten ternary decisions leave codes narrower than 0.5 LSB once weights are fractional.
      - costs a row
      - Second strobe on r9 in the last clock, thresholds 0 or +-V/2 chosen by d10, eighth-LSB sum.
-     - Built in the comparator, drivers and code assembly; its ramp test comes with the model.
+     - Model ramp test (tests/test_model_stage.py) with epsilon = 7e-4 and +-40 mV offsets: DNL 0.31 to
+       0.34 LSB with b, 0.59 LSB without it; the specification's model_dnl row at ss_hot.
    * - R7
      - The noise and radix budgets were not reachable together.
      - costs margin
      - Noise budget 6e-8 V2, radix error 6.6e-4 at three sigma.
-     - Comes with the model and the calibration logic.
+     - Estimator unit test (a noiseless pair at G = 1.998 gives 1e-3 within 6e-5) and make
+       calibration-noise (200 seeds at ss_hot): 6.8e-4 to 7.0e-4 at three sigma, not met.
    * - R8
      - Light-load switch configurations run the differential loop much faster than the amplify phase.
      - costs margin
@@ -133,6 +135,10 @@ the first switch closes at least 2.8 ns after phi1 falls. The R2 rows hold the f
 more per side and the controlled tail's spread within 4.1 µA (one sigma over eight samples) at every
 corner.
 
-R5, R6 and R7 have no run yet. Their tests come with the calibration logic and the Python model, which
-are on the pending list. The second-strobe hardware of R6 is built and exercised by the comparator and
-drivers benches. R9's figures are in the README's run-time section.
+R5 and R6 are met by the tests named in the table (make logic-test and make pytest, 2026-12-26). R7 is
+not met: make calibration-noise on two ss_hot samples (2026-12-26, model on block simulations) spread the
+radix estimate after 16 pairs by 6.82e-4 and 6.96e-4 at three sigma, against 6.6e-4. The model's
+input-referred noise estimate is 7.4 to 8.6e-8 V² against the 6e-8 V² budget, most of it the residue
+amplifier's output noise in the amplify configuration (a .noise estimate). The model's DNL and SNDR rows
+hold with it (doc/model.rst), and the target stays in signoff/pending as a target of the work. R9's
+figures are in the README's run-time section.

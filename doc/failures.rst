@@ -238,3 +238,54 @@ tolerance, made the run at xtrtol=7 hold every mode figure (clock-0 transfer 0.1
 rang from −21 to 228 µA from one time point to the next instead of staying near 80 µA, so its average
 over the points is wrong. The capacitors were not kept. The deck keeps trtol = 1 with the new latch;
 its time is not halved.
+
+Verilator width warning stopped the logic model build
+-----------------------------------------------------
+
+The first calibration RTL added the second-strobe term as 22'sd2 * ($signed({1'b0, bA}) -
+$signed({1'b0, bB})). Icarus accepted it and every Icarus test passed, but make logic built no
+library: Verilator reported WIDTHEXPAND on the two 2-bit operands, and a lint warning stops vlnggen
+(make logic, 2026-12-26). The term is now a case on the two strobes, and verilator --lint-only -Wall
+on rtl/ reports nothing.
+
+Icarus reads "\\r" as the letter r
+----------------------------------
+
+The logic bench's tokenizer listed "\\r" among the blanks. Icarus 13 compiled that literal as the
+letter r, so the record pair was read as "pai" and the first case file was refused (logic bench,
+2026-12-26). A case statement on strings also matched the wrong item there. The blanks are now byte
+values and the records are compared with if and else.
+
+OpenSTA path ends freed by the next search
+------------------------------------------
+
+Reading ``get_property $path_end slack`` after a later ``sta::worst_slack`` call crashed OpenROAD 26Q2
+with signal 11 in the routed logic's timing session (flow/timing.tcl, 2026-12-26). The path ends of
+``find_timing_paths`` are freed by the next search, so the script now reads their slacks straight after
+the search.
+
+Radix spread beyond its target at ss_hot
+----------------------------------------
+
+``make calibration-noise`` on 2026-12-26 gave 6.82e-4 and 6.96e-4 at three sigma for 16-pair calibration
+over 200 noise seeds (ss_hot samples 1 and 2), against 6.6e-4. The model's input-referred noise estimate is
+7.4 to 8.6e-8 V² over the 8 ss_hot samples, above the 6e-8 V² budget. The residue amplifier's output noise
+in the amplify configuration (1.5 to 1.9e-7 V², a .noise estimate) enters at a quarter in the first cycle
+and is most of it. Not fixed: the amplifier's input-referred noise would have to fall by about a quarter.
+
+Model step error mixed with compression at the swing's ends
+-----------------------------------------------------------
+
+The first staircase of the model's amplify deck took the error by level and by step from one set of 22
+steps. Steps that ended near 0.9 V put the gain compression there into the step curve, and the model read
+an INL of 1.03 LSB at ss_hot sample 4 (signoff sim signoff/adc.toml model --corner ss_hot, 2026-12-26).
+The staircase now walks from −1 V to +1 V in 0.1 V steps for the error by level, then jumps between ±a
+for the error by step. The same sample then gives 0.47 LSB.
+
+Model DNL read from a noisy ramp
+--------------------------------
+
+The model's ramp was first converted with noise at 32 conversions a code. Each code's hits then scattered
+by about 0.08 LSB rms, and the largest DNL read 0.28 to 0.50 LSB over the 8 ss_hot samples, where the same
+calibrations gave 0.25 to 0.28 LSB on a noiseless ramp. The ramp is now converted without noise, so its
+histogram is the static transfer of the calibrated converter. Calibration and the sine keep their noise.

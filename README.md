@@ -85,6 +85,8 @@ From .ci/run on a fresh clone of commit 6c316b1 on 2026-12-25 (wall time 1001 s)
 |---|---|
 | `make sim` | builds the logic model and the drawn core and runs the whole converter at tt, printing the codes of the eight DC inputs, their fit error and the supply power |
 | `make test` | what CI runs: builds the logic model and the drawn core, runs the Icarus logic tests and the Python tests, then `signoff run` on signoff/adc.toml, signoff/review.toml and signoff/ota_core.toml, and prints the open items |
+| `make flow` | takes the logic through the stock OpenROAD flow on sky130hd to a routed GDS, times it at the slow and fast corners and prints its slack, route violations, area and cell count (about 6 minutes on two threads) |
+| `make calibration-noise` | runs the model's block simulations at two ss_hot samples and 200 noise seeds of 16-pair calibration on each, and prints the spread of the radix estimate against 6.6e-4 at three sigma (about 1 minute; results in doc/model.rst) |
 
 `.ci/run` installs what these need (Python packages from requirements.txt, make and a C++ compiler if
 missing) and calls `make test`. Three more targets are not part of CI: `make layout` draws the core
@@ -104,8 +106,13 @@ LVS and the settling row on the extracted netlist, against signoff/ota_core.limi
 
 The whole-converter deck (benches/adc_dc.sp) starts from its operating point and runs 129.75 clocks: reset,
 a 4-clock wait, one calibration pair of two 16-clock frames and eight conversions. Each corner runs it
-once. The mode figures of the design review's R3 come from a 12-clock channel bench (benches/modes.sp)
-that drives the mode levels with the logic's timing, so the review no longer runs the converter again.
+once, through measure/converter.py, which starts the deck and, beside it, the model's block simulations
+at the same corner (about 40 s on one more core), then prints the deck's figures and the model's codes for
+the same eight inputs. The mode figures of the design review's R3 come from a 12-clock channel bench
+(benches/modes.sp) that drives the mode levels with the logic's timing, so the review no longer runs the
+converter again. The model bench runs about 40 s of block simulations for each of its eight ss_hot samples,
+and the logic flow's bench takes about 6 minutes on two threads; its time-out is 25 minutes, three times the
+slowest run measured (397 s, `signoff sim signoff/adc.toml flow --corner tt` on 2026-12-26).
 
 The deck's CPU time is not halved. `tools/deck_cpu.sh` ran the deck of commit 8d23c3f and the deck of
 commit 610130f side by side at tt on 2026-12-25: 374 s and 492 s of CPU, 50,653 and 51,524 accepted time
@@ -134,6 +141,41 @@ is drawn from it by tools/plot_layout.py.
 
 ![ota_core layout](doc/ota_core_layout.png)
 
+## Model
+
+The model (model/, numpy) converts with the stage's own operations on parameters that its bench takes from
+simulations of the project's cells at the same corner and mismatch sample: the MDAC's capacitors, a staircase
+of residues on the drawn residue amplifier, the amplifier's .noise (an estimate) and the comparators' trip
+points. It calibrates with 16 noisy pairs through the logic's arithmetic and prints SNDR, DNL and INL at
+ss_hot over 8 samples. One sample's block simulations take about 40 s. It also writes the logic bench's case
+files (python3 -m model.logic_cases).
+
+## Logic flow
+
+The control logic (rtl/reset_sync.sv, rtl/sequencer.sv, rtl/calibration.sv, rtl/code_assembly.sv and
+rtl/llacyra_logic.sv, with WAIT_CLOCKS = 32 and CAL_PAIRS = 16) goes from SystemVerilog to a routed GDS on
+sky130hd through the stock OpenROAD flow. `make flow` runs flow/run.sh, which calls the flow's own Makefile
+with flow/config.mk and flow/llacyra_logic.sdc and writes everything under build/flow/. The flow repairs
+timing at a slow corner (ss, 1.60 V, 100 C) and a fast one (ff, 1.95 V, −40 C), the kit's Liberty views
+just outside the converter's supply and temperature range. After routing, flow/timing.tcl times the layout
+at each corner in its own session, with the parasitics that the flow extracted and a 5 % derate, early and
+late. The SDC puts the 363.64 ns clock on CLK with every register on its falling edge. It takes the
+comparator decisions 10 ns after the CLK rise and gives RST_N and EN a 20 ns bound with no hold check,
+because their release is retimed by the two-flop synchroniser. The converter's configuration runs the
+same script as its bench "flow".
+
+From `signoff sim signoff/adc.toml flow --corner tt` on 2026-12-26 (extracted layout, 346 s wall time):
+
+| Figure | Slow corner | Fast corner |
+|---|---|---|
+| worst setup slack | 21.00 ns | 20.61 ns |
+| setup slack of the clocked paths | 154.53 ns | 167.05 ns |
+| worst hold slack | 0.203 ns | 0.129 ns |
+
+The worst setup slack is the bound on RST_N and EN. The worst clocked path runs from up into the
+calibration sums. Detailed routing ends with no violation. The logic takes 32,779 µm² in 4,425 standard
+cells, of which 969 are tap cells (fill cells not counted), on a die 276 µm square at 44 % utilisation.
+
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -149,16 +191,24 @@ is drawn from it by tools/plot_layout.py.
 | DOUT[9:0] | output | logic | offset-binary code, updated once per frame |
 | CAL_DONE | output | logic | high once the digital weights are written |
 
-## Calibration status
+## Calibration
 
-The analog side of calibration is built: the stage samples the ladder taps at VCM ± V/8 in a calibration
-frame, and the drivers force the first decision to 0 or +1. The logic runs the start-up wait and the
-calibration frames after every release of reset, but it does not compute the radix yet. It writes the
-nominal radix-2 weights and raises CAL_DONE when the calibration frames are done. The calibration
-arithmetic is still open (signoff/pending).
+After every release of reset the logic waits 32 clocks and runs 16 calibration pairs. The transistor
+testbench uses a 4-clock wait and one pair. In each pair the stage samples the ladder taps at VCM ± V/8
+twice, with the first decision forced to 0 and then to +1, and the logic adds the differences of the two
+frames' decisions into the sums S0 and S1 as they are read. After the last pair a restoring divider finds
+the radix error ε = (N − ΣS0) / ΣS1, two bits a clock, while the first conversion frame is converted. The
+weights W2 to W10 are written with eight fractional bits at the CLK fall in clock 10 of that frame, and
+CAL_DONE rises with them. That is the 557th CLK fall after the later release of RST_N and EN, or the
+49th in the transistor testbench (Icarus sequence test of make logic-test, 2026-12-26). The frame's code
+is formed at the next fall from its stored decisions, so it already uses the new weights, and DOUT reads
+512 until then. The logic bench (benches/logic.sh) checks the weights, the CAL_DONE time and every code
+against case files written by the Python model (tests/cases/logic_pairs16.txt and logic_pairs1.txt).
+It found no difference in 82 cases (signoff sim signoff/adc.toml logic, 2026-12-26, RTL in Icarus).
 
 ## Documents
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them
 - doc/failures.rst: design failures met on the way, with cause and fix
 - doc/crossings.rst: each block's shortest bench at the crossings of the corners
+- doc/model.rst: the converter model, where its parameters come from, and its results
