@@ -12,10 +12,13 @@ XR6 r08 r07 vss sky130_fd_pr__res_high_po w=0.35 l=53
 XR7 r07 r06 vss sky130_fd_pr__res_high_po w=0.35 l=53
 XR8 r06 vrefn vss sky130_fd_pr__res_high_po w=0.35 l=53
 
-* tap decoupling, 1 pF each on the used taps
-XC11 r11 vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-XC10 r10 vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-XC09 r09 vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-XC08 r08 vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-XC07 r07 vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* Tap decoupling, 0.5 pF each on the used taps. It matches the 0.5 pF on
+* the residue nodes, so a comparator's kickback dips its signal and
+* threshold gates alike. With 1 pF the +-V/2 trip points moved more than
+* 20 mV at the fast, hot corner crossings.
+XC11 r11 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC10 r10 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC09 r09 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC08 r08 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC07 r07 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ends ladder

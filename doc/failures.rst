@@ -289,3 +289,32 @@ The model's ramp was first converted with noise at 32 conversions a code. Each c
 by about 0.08 LSB rms, and the largest DNL read 0.28 to 0.50 LSB over the 8 ss_hot samples, where the same
 calibrations gave 0.25 to 0.28 LSB on a noiseless ramp. The ramp is now converted without noise, so its
 histogram is the static transfer of the calibrated converter. Calibration and the sine keep their noise.
+
+Stock flow stopped under make test
+----------------------------------
+
+The first CI run of the logic flow's bench (.ci/run on a fresh clone of df40aa6, 2026-12-26) ended with
+"No rule to make target ... 2_1_floorplan.sdc" in the stock flow, which had run clean by hand. Under
+make test the job server's MAKEFLAGS (-j3 --output-sync=target) pass through signoff to flow/run.sh and
+on to the flow's own make. The same script under make -j3 --output-sync=target failed the same way in a
+copy of the tree. flow/run.sh now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it calls
+the flow.
+
+Second strobe wrong at the fast, hot crossings
+----------------------------------------------
+
+At ff_hot_low_vdd and ff_high_rc_hot the comparator bench's second strobe decided wrongly for residues
+20 mV outside ±V/2, because kickback dipped the signal gate, on about 0.5 pF, further than the threshold
+gate on its 1 pF ladder tap (doc/crossings.rst). Three attempts were run on a copy of the tree with
+``signoff sim signoff/crossings.toml comparator`` at both crossings and the review's benches
+(2026-12-26):
+
+- 0.5 pF taps: no wrong decision at either crossing, every review row of the comparator, its offsets and
+  the channel bench met; cal_dac_step at ff_cold rose from 0.217 to 0.450 mV against 0.5 mV.
+- 0.7 pF taps: no wrong decision, but cal_dac_step at ff_cold read 0.528 mV, a miss. The trip points at
+  the crossing then lay within 1.8 mV of their ideal values.
+- 1 pF taps with the StrongARM's inner precharge devices removed, to shorten the swing of the input
+  drains: still two wrong decisions at ff_hot_low_vdd.
+
+The ladder now has 0.5 pF taps. The calibration pair's error depends on how the taps recover between the
+two frames and is not monotonic in the tap capacitance, so its margin at ff_cold is 10 %.

@@ -40,9 +40,9 @@ h with n_s of their own.
 Decisions. d = +1 when h > V/4 + o_up, −1 when h < −V/4 + o_dn, else 0. The second strobe reads the last
 held residue against o_zero, V/2 + o_plus or −V/2 + o_minus as d10 is 0, +1 or −1.
 
-Calibration frames sample x = V/4 − 24 mV, the taps at VCM ± V/8 less the 12 mV a side that the design
-review's note after its table gives for the tap capacitors' recovery, force d1 to 0 and to +1 and run 14
-residue cycles. The pairs go through the logic's sums, E and weights, and conversion frames through its code
+Calibration frames sample x = V/4 − 5 mV, the taps at VCM ± V/8 less the 2.5 mV a side by which the
+0.5 pF taps are still short when sampling ends (x = 0.195 V in the channel bench at tt, 2026-12-26), force
+d1 to 0 and to +1 and run 14 residue cycles. The pairs go through the logic's sums, E and weights, and conversion frames through its code
 assembly.
 
 Parameters

@@ -16,6 +16,10 @@ fail() {
   exit 1
 }
 
+# Under make test the job server's MAKEFLAGS reach this script, and the
+# stock flow's own make then lost the floorplan SDC rule. It runs clean of them.
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 # stock flow
 rm -rf "$work"
 mkdir -p "$work"

@@ -11,9 +11,10 @@ SAMPLE_RATE = CLOCK / 11
 SOURCE_RESISTANCE = 1e3
 CONVERT_CYCLES = arithmetic.CONVERT_DECISIONS - 1
 
-# A calibration frame samples the taps at VCM +- V/8. The 1 pF tap capacitors recover to about 12 mV a side
-# within the sampling time (the design review's note after its table), so x is about 0.18 V.
-TAP_DROOP = 0.012
+# A calibration frame samples the taps at VCM +- V/8, and the taps have not quite recovered from Cs and Cf
+# when sampling ends. The channel bench (benches/modes.sp at tt with 0.5 pF taps, 2026-12-26) gives
+# x = 0.195 V, 2.5 mV short a side. Only the level of x depends on it, not the radix estimate.
+TAP_DROOP = 0.0025
 CAL_INPUT = REFERENCE / 4 - 2 * TAP_DROOP
 
 # Staircase levels closer than this are one level. Steps up to SMALL_STEP give the error by level, larger

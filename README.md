@@ -79,6 +79,83 @@ From .ci/run on a fresh clone of commit 6c316b1 on 2026-12-25 (wall time 1001 s)
 
 <!-- end of results table -->
 
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V | one supply for analog and logic |
+| INP, INN | input | 0.9 V ± 0.4 V | differential input, ±0.8 V full scale, 1 kΩ source per leg |
+| VCM | input | 0.9 V | common-mode reference |
+| VREFP, VREFN | input | 1.3 V, 0.5 V | references, V = 0.8 V |
+| IBIAS | input | 5 µA into the pin | bias reference |
+| CLK | input | 2.75 MHz, 50 % | eleven clocks per conversion |
+| RST_N | input | logic, low active | reset; calibration frames follow every release |
+| EN | input | logic | low powers the analog down and resets the logic |
+| DOUT[9:0] | output | logic | offset-binary code, updated once per frame |
+| CAL_DONE | output | logic | high once the digital weights are written |
+
+## Calibration
+
+After every release of reset the logic waits 32 clocks and runs 16 calibration pairs. The transistor
+testbench uses a 4-clock wait and one pair. In each pair the stage samples the ladder taps at VCM ± V/8
+twice, with the first decision forced to 0 and then to +1, and the logic adds the differences of the two
+frames' decisions into the sums S0 and S1 as they are read. After the last pair a restoring divider finds
+the radix error ε = (N − ΣS0) / ΣS1, two bits a clock, while the first conversion frame is converted. The
+weights W2 to W10 are written with eight fractional bits at the CLK fall in clock 10 of that frame, and
+CAL_DONE rises with them. That is the 557th CLK fall after the later release of RST_N and EN, or the
+49th in the transistor testbench (Icarus sequence test of make logic-test, 2026-12-26). The frame's code
+is formed at the next fall from its stored decisions, so it already uses the new weights, and DOUT reads
+512 until then. The logic bench (benches/logic.sh) checks the weights, the CAL_DONE time and every code
+against case files written by the Python model (tests/cases/logic_pairs16.txt and logic_pairs1.txt).
+It found no difference in 82 cases (signoff sim signoff/adc.toml logic, 2026-12-26, RTL in Icarus).
+
+## Model
+
+The model (model/, numpy) converts with the stage's own operations on parameters that its bench takes from
+simulations of the project's cells at the same corner and mismatch sample: the MDAC's capacitors, a staircase
+of residues on the drawn residue amplifier, the amplifier's .noise (an estimate) and the comparators' trip
+points. It calibrates with 16 noisy pairs through the logic's arithmetic and prints SNDR, DNL and INL at
+ss_hot over 8 samples. One sample's block simulations take about 40 s. It also writes the logic bench's case
+files (python3 -m model.logic_cases).
+
+## Layout
+
+The residue amplifier core (ota_core: OTA, two-path DDA CMFB and followers) is drawn in Magic by
+layout/ota_core.tcl from the kit's device generators, wired by coordinates. The input pair is split into
+halves in a common-centroid row with dummies, the four exact DDA devices and their tails are common
+centroid, and the split resistors are interleaved with dummies. Every device sits in its own guard ring,
+and vss shields run between the routing tracks. The core measures 178 µm by 260 µm, 46,295 µm² (ota_core.area_um2 in
+the CI run of the results table). `make layout` writes build/layout/ota_core.gds, and the picture
+is drawn from it by tools/plot_layout.py.
+
+![ota_core layout](doc/ota_core_layout.png)
+
+## Logic flow
+
+The control logic (rtl/reset_sync.sv, rtl/sequencer.sv, rtl/calibration.sv, rtl/code_assembly.sv and
+rtl/llacyra_logic.sv, with WAIT_CLOCKS = 32 and CAL_PAIRS = 16) goes from SystemVerilog to a routed GDS on
+sky130hd through the stock OpenROAD flow. `make flow` runs flow/run.sh, which calls the flow's own Makefile
+with flow/config.mk and flow/llacyra_logic.sdc and writes everything under build/flow/. The flow repairs
+timing at a slow corner (ss, 1.60 V, 100 C) and a fast one (ff, 1.95 V, −40 C), the kit's Liberty views
+just outside the converter's supply and temperature range. After routing, flow/timing.tcl times the layout
+at each corner in its own session, with the parasitics that the flow extracted and a 5 % derate, early and
+late. The SDC puts the 363.64 ns clock on CLK with every register on its falling edge. It takes the
+comparator decisions 10 ns after the CLK rise and gives RST_N and EN a 20 ns bound with no hold check,
+because their release is retimed by the two-flop synchroniser. The converter's configuration runs the
+same script as its bench "flow".
+
+From `signoff sim signoff/adc.toml flow --corner tt` on 2026-12-26 (extracted layout, 346 s wall time):
+
+| Figure | Slow corner | Fast corner |
+|---|---|---|
+| worst setup slack | 21.00 ns | 20.61 ns |
+| setup slack of the clocked paths | 154.53 ns | 167.05 ns |
+| worst hold slack | 0.203 ns | 0.129 ns |
+
+The worst setup slack is the bound on RST_N and EN. The worst clocked path runs from up into the
+calibration sums. Detailed routing ends with no violation. The logic takes 32,779 µm² in 4,425 standard
+cells, of which 969 are tap cells (fill cells not counted), on a die 276 µm square at 44 % utilisation.
+
 ## Commands
 
 | Command | What it does |
@@ -89,13 +166,17 @@ From .ci/run on a fresh clone of commit 6c316b1 on 2026-12-25 (wall time 1001 s)
 | `make calibration-noise` | runs the model's block simulations at two ss_hot samples and 200 noise seeds of 16-pair calibration on each, and prints the spread of the radix estimate against 6.6e-4 at three sigma (about 1 minute; results in doc/model.rst) |
 
 `.ci/run` installs what these need (Python packages from requirements.txt, make and a C++ compiler if
-missing) and calls `make test`. Three more targets are not part of CI: `make layout` draws the core
-alone (about 2 s), `make crossings` runs each block's shortest bench at the seven crossings of the corners
-(about 20 minutes on two cores, results in doc/crossings.rst), and `tools/deck_cpu.sh` runs the converter deck of an earlier commit beside the
-current one and prints both CPU times.
+missing) and calls `make test`; the flow runs there as the bench "flow" of signoff/adc.toml. Other targets
+and scripts are not part of CI: `make flow` and `make calibration-noise` above, `make layout` draws the
+core alone (about 2 s), `make crossings` runs each block's shortest bench at the seven crossings of the
+corners (about 20 minutes on two cores, results in doc/crossings.rst), `tools/deck_cpu.sh` runs the
+converter bench of an earlier commit beside the current one and prints both CPU times (the current one
+includes the model's block simulations), and `tools/datasheet_table.py` and `tools/plot_datasheet.py`
+write the datasheet's table and curves from a CI run's build folder.
 
 The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Magic, netgen,
-KLayout, Python 3 and `signoff`, the sign-off command. signoff judges every figure of the specification
+KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Python 3 (numpy; matplotlib for the
+datasheet's curves) and `signoff`, the sign-off command. signoff judges every figure of the specification
 against the locked rows in signoff/adc.limits.toml. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its
 reason. The same command judges signoff/review.toml, which holds the project's own rows for the cases of
@@ -129,85 +210,9 @@ keeps trtol at 1 (doc/failures.rst). The converter bench's time-out is 60 minute
 slowest run measured (977 s at ff_cold in a full `make test` of 2026-12-25 with the crossings running
 beside it).
 
-## Layout
-
-The residue amplifier core (ota_core: OTA, two-path DDA CMFB and followers) is drawn in Magic by
-layout/ota_core.tcl from the kit's device generators, wired by coordinates. The input pair is split into
-halves in a common-centroid row with dummies, the four exact DDA devices and their tails are common
-centroid, and the split resistors are interleaved with dummies. Every device sits in its own guard ring,
-and vss shields run between the routing tracks. The core measures 178 µm by 260 µm, 46,295 µm² (ota_core.area_um2 in
-the CI run of the results table). `make layout` writes build/layout/ota_core.gds, and the picture
-is drawn from it by tools/plot_layout.py.
-
-![ota_core layout](doc/ota_core_layout.png)
-
-## Model
-
-The model (model/, numpy) converts with the stage's own operations on parameters that its bench takes from
-simulations of the project's cells at the same corner and mismatch sample: the MDAC's capacitors, a staircase
-of residues on the drawn residue amplifier, the amplifier's .noise (an estimate) and the comparators' trip
-points. It calibrates with 16 noisy pairs through the logic's arithmetic and prints SNDR, DNL and INL at
-ss_hot over 8 samples. One sample's block simulations take about 40 s. It also writes the logic bench's case
-files (python3 -m model.logic_cases).
-
-## Logic flow
-
-The control logic (rtl/reset_sync.sv, rtl/sequencer.sv, rtl/calibration.sv, rtl/code_assembly.sv and
-rtl/llacyra_logic.sv, with WAIT_CLOCKS = 32 and CAL_PAIRS = 16) goes from SystemVerilog to a routed GDS on
-sky130hd through the stock OpenROAD flow. `make flow` runs flow/run.sh, which calls the flow's own Makefile
-with flow/config.mk and flow/llacyra_logic.sdc and writes everything under build/flow/. The flow repairs
-timing at a slow corner (ss, 1.60 V, 100 C) and a fast one (ff, 1.95 V, −40 C), the kit's Liberty views
-just outside the converter's supply and temperature range. After routing, flow/timing.tcl times the layout
-at each corner in its own session, with the parasitics that the flow extracted and a 5 % derate, early and
-late. The SDC puts the 363.64 ns clock on CLK with every register on its falling edge. It takes the
-comparator decisions 10 ns after the CLK rise and gives RST_N and EN a 20 ns bound with no hold check,
-because their release is retimed by the two-flop synchroniser. The converter's configuration runs the
-same script as its bench "flow".
-
-From `signoff sim signoff/adc.toml flow --corner tt` on 2026-12-26 (extracted layout, 346 s wall time):
-
-| Figure | Slow corner | Fast corner |
-|---|---|---|
-| worst setup slack | 21.00 ns | 20.61 ns |
-| setup slack of the clocked paths | 154.53 ns | 167.05 ns |
-| worst hold slack | 0.203 ns | 0.129 ns |
-
-The worst setup slack is the bound on RST_N and EN. The worst clocked path runs from up into the
-calibration sums. Detailed routing ends with no violation. The logic takes 32,779 µm² in 4,425 standard
-cells, of which 969 are tap cells (fill cells not counted), on a die 276 µm square at 44 % utilisation.
-
-## Ports
-
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| VDD, VSS | supply | 1.71 to 1.89 V | one supply for analog and logic |
-| INP, INN | input | 0.9 V ± 0.4 V | differential input, ±0.8 V full scale, 1 kΩ source per leg |
-| VCM | input | 0.9 V | common-mode reference |
-| VREFP, VREFN | input | 1.3 V, 0.5 V | references, V = 0.8 V |
-| IBIAS | input | 5 µA into the pin | bias reference |
-| CLK | input | 2.75 MHz, 50 % | eleven clocks per conversion |
-| RST_N | input | logic, low active | reset; calibration frames follow every release |
-| EN | input | logic | low powers the analog down and resets the logic |
-| DOUT[9:0] | output | logic | offset-binary code, updated once per frame |
-| CAL_DONE | output | logic | high once the digital weights are written |
-
-## Calibration
-
-After every release of reset the logic waits 32 clocks and runs 16 calibration pairs. The transistor
-testbench uses a 4-clock wait and one pair. In each pair the stage samples the ladder taps at VCM ± V/8
-twice, with the first decision forced to 0 and then to +1, and the logic adds the differences of the two
-frames' decisions into the sums S0 and S1 as they are read. After the last pair a restoring divider finds
-the radix error ε = (N − ΣS0) / ΣS1, two bits a clock, while the first conversion frame is converted. The
-weights W2 to W10 are written with eight fractional bits at the CLK fall in clock 10 of that frame, and
-CAL_DONE rises with them. That is the 557th CLK fall after the later release of RST_N and EN, or the
-49th in the transistor testbench (Icarus sequence test of make logic-test, 2026-12-26). The frame's code
-is formed at the next fall from its stored decisions, so it already uses the new weights, and DOUT reads
-512 until then. The logic bench (benches/logic.sh) checks the weights, the CAL_DONE time and every code
-against case files written by the Python model (tests/cases/logic_pairs16.txt and logic_pairs1.txt).
-It found no difference in 82 cases (signoff sim signoff/adc.toml logic, 2026-12-26, RTL in Icarus).
-
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with the electrical table over the corners and the main curves
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them
 - doc/failures.rst: design failures met on the way, with cause and fix
 - doc/crossings.rst: each block's shortest bench at the crossings of the corners
