@@ -101,14 +101,14 @@ within 0.1 mV of its value at every crossing.
 Results
 -------
 
-The figures below come from ``make crossings CROSSINGS_JOBS=4`` (``signoff run
-signoff/crossings.toml -j 4``) on 2026-12-25, which took 10.5 minutes. The circuits were those of commit
-26fa984: the driver latch with its output outside the storage loop, and the drawn core with its two input
-tracks of one span. The ota_core instances of the settle, loop, startup and sampling benches are its
-extracted layout (build/layout/ota_core.gds of that commit), and every other block, including the ota
-and cmfb halves of the loop bench's common-mode loops, is the schematic. An earlier run on the circuits
-of commit 2603eaf (``-j 2``, 20.5 minutes) missed late_input_sample at ff_hot_low_vdd with 0.102 LSB;
-the section on it below gives the cause and the fix.
+The figures below come from ``make crossings CROSSINGS_JOBS=6`` (``signoff run
+signoff/crossings.toml -j 6``) on 2026-12-26, which took 11 minutes. The circuits were those of commit
+cd1e413, with 0.5 pF ladder taps. The ota_core instances of the settle, loop, startup and sampling benches
+are its extracted layout (build/layout/ota_core.gds of that commit), and every other block, including the
+ota and cmfb halves of the loop bench's common-mode loops, is the schematic. The run before it, on the
+circuits of commit 26fa984 with 1 pF taps (``-j 4``, 2026-12-25), missed comparator_latches at
+ff_hot_low_vdd (2 wrong decisions) and ff_high_rc_hot (1), and an earlier one on commit 2603eaf missed
+late_input_sample at ff_hot_low_vdd with 0.102 LSB; the sections below give the causes and the fixes.
 
 .. list-table::
    :header-rows: 1
@@ -199,25 +199,25 @@ the section on it below gives the cause and the fix.
      - 0.006
      - 0.072
      - 0.046
-     - 0.063
+     - 0.064
      - 0.014
      - 0.018
    * - reset_settled, mV (≤ 0.2)
      - 0.0018
      - 0.0016
      - 0.0012
-     - 0.0010
+     - 0.0011
      - 0.0022
      - 0.0016
      - 0.0016
    * - comparator_latches (0)
      - 0
      - 0
-     - **2**
      - 0
      - 0
      - 0
-     - **1**
+     - 0
+     - 0
    * - gap_12, ns (≥ 1)
      - 5.21
      - 4.66
@@ -251,8 +251,7 @@ the section on it below gives the cause and the fix.
      - 1.63
      - 1.53
 
-Every block works at every crossing, and one row is missed, comparator_latches. It stays in the
-configuration and is on the open list.
+Every block works at every crossing, and every row is met.
 
 Comparator trip points at ±V/2
 ------------------------------
@@ -273,8 +272,10 @@ comparator of commit 2603eaf, with half the pair width, misses the same two deci
 ff_hot_low_vdd, so the shift is not new.
 
 A shift of 20 mV in the second strobe moves the input-referred decision level by about 0.04 mV, well
-below a quarter LSB, so the converter is not affected. The row remains a miss until the kickback is
-balanced or the trip points are shown to hold with the residue amplifier's real output impedance.
+below a quarter LSB, so the converter was not affected. The ladder taps now carry 0.5 pF, like the
+residue nodes, so a kick dips both gates alike, and no decision is wrong at any crossing. Taps of 0.7 pF
+balanced the trip points best (within 1.8 mV at ff_hot_low_vdd), but they cost the calibration pair's
+row at ff_cold (doc/failures.rst).
 
 Late input sample at the fast, hot, low-supply crossing
 -------------------------------------------------------
@@ -297,8 +298,8 @@ most 0.063 LSB at the other crossings.
 Run time
 --------
 
-With four benches at a time on the same machine, the slowest run of each bench was (from the times of
-each run's deck and log files):
+With six benches at a time on the same machine (the run of 2026-12-26), the slowest run of each bench
+was (from the times of each run's deck and log files):
 
 .. list-table::
    :header-rows: 1
@@ -307,26 +308,26 @@ each run's deck and log files):
      - Slowest run
      - Crossing
    * - sampling
-     - 258 s
+     - 181 s
      - ff_high_rc_cold
    * - loop
-     - 94 s
-     - ss_low_rc_cold
+     - 100 s
+     - ss_cold_low_vdd
    * - drivers
-     - 66 s
+     - 67 s
      - ff_high_rc_cold
    * - comparator
      - 31 s
-     - ss_cold_high_vdd
+     - ss_low_rc_cold
    * - startup
-     - 13 s
-     - ff_high_rc_cold
+     - 15 s
+     - ff_hot_low_vdd
    * - settle
      - 13 s
-     - ss_low_rc_hot
+     - ff_hot_low_vdd
    * - phases
      - 11 s
-     - ff_high_rc_cold
+     - ff_high_rc_hot
    * - ron, ladder
      - 1 s
      - every crossing

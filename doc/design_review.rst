@@ -126,18 +126,19 @@ Cases from the second reading
 Status
 ------
 
-In the CI run of the README's results table (commit f341145) every row of the review configuration is
+In the CI run of the README's results table (commit cd1e413) every row of the review configuration is
 met, and review ends SIGNOFF PASS. late_input_sample (R4) reads 0.077 LSB at ff_cold against 0.1 LSB on
 the extracted core, since the drawn input pair's two tracks are as long as each other (doc/failures.rst).
 The R3 figures come from the channel bench at every corner: the clock-0 transfer is within 0.33 mV of
-the sampled input, the two r1 of the calibration pair differ from VREFP − VREFN by at most 0.32 mV, and
+the sampled input, the two r1 of the calibration pair differ from VREFP − VREFN by at most 0.45 mV
+(ff_cold, with the 0.5 pF ladder taps that balance the comparators' kickback), and
 the first switch closes at least 2.8 ns after phi1 falls. The R2 rows hold the fast path at 60.9 µS or
 more per side and the controlled tail's spread within 4.1 µA (one sigma over eight samples) at every
 corner.
 
 R5 and R6 are met by the tests named in the table (make logic-test and make pytest, 2026-12-26). R7 is
 not met: make calibration-noise on two ss_hot samples (2026-12-26, model on block simulations) spread the
-radix estimate after 16 pairs by 6.82e-4 and 6.96e-4 at three sigma, against 6.6e-4. The model's
+radix estimate after 16 pairs by 6.94e-4 and 6.98e-4 at three sigma, against 6.6e-4. The model's
 input-referred noise estimate is 7.4 to 8.6e-8 V² against the 6e-8 V² budget, most of it the residue
 amplifier's output noise in the amplify configuration (a .noise estimate). The model's DNL and SNDR rows
 hold with it (doc/model.rst), and the target stays in signoff/pending as a target of the work. R9's

@@ -94,8 +94,8 @@ stage's cycle gain), ``noise_estimate_v2`` (input-referred), ``amp_noise_estimat
 ratios, ``amp_gain_db``, ``inverse_beta``, the summing-node offset, ``settle_error_mv`` (the 0.8 V step at
 165 ns against the end of its clock), ``common_mode_mv`` and the five offsets.
 
-``signoff sim signoff/adc.toml model --corner ss_hot -j 2`` on 2026-12-26 gave these figures of the model
-on the schematic MDAC, comparator, ladder and bias and the extracted ota_core, 8 mismatch samples:
+The model bench in the CI run of commit cd1e413 (.ci/run on a fresh clone, 2026-12-26) gave these figures
+on the schematic MDAC, comparator, ladder and bias and the extracted ota_core, 8 mismatch samples at ss_hot:
 
 .. list-table::
    :header-rows: 1
@@ -110,82 +110,82 @@ on the schematic MDAC, comparator, ladder and bias and the extracted ota_core, 8
      - 0.8 V step (mV)
      - block time (s)
    * - 1
-     - 59.49
+     - 59.52
      - 0.281
      - 0.504
-     - 9.45e-4
-     - 7.70e-8
+     - 9.60e-04
+     - 7.70e-08
      - 74.5
      - 0.20
-     - 39.5
+     - 40.0
    * - 2
-     - 59.23
-     - 0.281
-     - 0.456
-     - 1.59e-3
-     - 7.75e-8
+     - 59.31
+     - 0.250
+     - 0.397
+     - 1.59e-03
+     - 7.75e-08
      - 75.3
      - 0.15
-     - 38.8
+     - 39.8
    * - 3
-     - 59.35
+     - 59.44
      - 0.250
-     - 0.355
-     - 4.07e-4
-     - 7.76e-8
+     - 0.324
+     - 3.97e-04
+     - 7.76e-08
      - 76.6
      - 0.43
-     - 41.2
+     - 39.4
    * - 4
-     - 59.22
-     - 0.282
-     - 0.468
-     - 6.23e-4
-     - 7.81e-8
+     - 59.33
+     - 0.250
+     - 0.435
+     - 6.23e-04
+     - 7.81e-08
      - 75.9
      - 0.28
-     - 38.8
+     - 38.7
    * - 5
-     - 59.46
+     - 59.53
      - 0.281
-     - 0.453
-     - 1.15e-3
-     - 7.42e-8
+     - 0.422
+     - 1.13e-03
+     - 7.42e-08
      - 74.3
      - 0.04
-     - 38.4
+     - 38.3
    * - 6
-     - 59.40
+     - 59.41
      - 0.250
-     - 0.406
-     - 6.69e-4
-     - 7.61e-8
+     - 0.401
+     - 6.73e-04
+     - 7.61e-08
      - 76.2
      - 0.09
-     - 40.5
+     - 40.4
    * - 7
-     - 59.21
+     - 59.27
      - 0.281
      - 0.490
-     - 1.21e-3
-     - 7.67e-8
+     - 1.24e-03
+     - 7.67e-08
      - 73.9
      - 0.02
-     - 38.0
+     - 38.2
    * - 8
-     - 59.06
+     - 59.13
      - 0.281
-     - 0.283
-     - 1.43e-3
-     - 8.63e-8
+     - 0.222
+     - 1.38e-03
+     - 8.62e-08
      - 71.4
      - 1.47
-     - 40.1
+     - 40.7
 
-The rows model_sndr, model_dnl and model_inl are met, and the stretch SNDR of 59 dB is met with 0.06 dB to
-spare. The DNL of 0.25 to 0.28 LSB is the quarter-LSB spacing of the fine levels once the weights are
-fractional. The block simulations took 38 to 41 s a sample with two samples running side by side (24 to
-26 s the staircase, 12 to 16 s the offset search, about 1 s the noise and under 1 s the capacitors).
+The rows model_sndr, model_dnl and model_inl are met, and the stretch SNDR of 59 dB is met with
+0.13 dB to spare. The DNL of 0.25 to 0.28 LSB is the quarter-LSB spacing of the fine levels once the
+weights are fractional. The block simulations took 38 to 41 s a sample with the rest of CI running
+beside them.
 
 The ramp is converted without noise, so that its histogram gives the static transfer of the calibrated
 converter, while calibration and the sine carry the noise. An earlier version of the bench converted the
@@ -202,7 +202,7 @@ Calibration noise
 
 ``make calibration-noise`` (mk/model.mk) runs the block simulations of two ss_hot samples and 200 noise
 seeds of 16-pair calibration on each, and compares three sigma of the estimate's spread with the target of
-6.6·10⁻⁴ from the design review's R7. On 2026-12-26 it gave:
+6.6·10⁻⁴ from the design review's R7. On 2026-12-26, with the 0.5 pF ladder taps of commit cd1e413, it gave:
 
 .. list-table::
    :header-rows: 1
@@ -215,16 +215,16 @@ seeds of 16-pair calibration on each, and compares three sigma of the estimate's
      - Largest of 200
    * - 1
      - 7.70e-8
-     - 9.53e-4
-     - 2.32e-4
-     - 6.96e-4
-     - 6.29e-4
+     - 9.46e-4
+     - 2.31e-4
+     - 6.94e-4
+     - 6.44e-4
    * - 2
      - 7.75e-8
-     - 1.11e-3
-     - 2.28e-4
-     - 6.82e-4
-     - 6.09e-4
+     - 1.08e-3
+     - 2.33e-4
+     - 6.98e-4
+     - 6.34e-4
 
 Both miss the target by about 5 %, and the target exits with an error. The spread follows the noise
 estimate, which is above its budget. At the budget of 6·10⁻⁸ V² the same spread would scale to about
@@ -237,4 +237,5 @@ tests/faults/mdac_cs_width_slip.patch types the width of Cs as 1.21 µm for 12.1
 reads Cs of 40 fF, the stage's radix falls to about 1.1 and calibration saturates at E = 2¹⁵ − 1. On a copy
 of the tree with the patch applied, ``signoff sim signoff/adc.toml model --corner ss_hot -j 2`` on
 2026-12-26 gave an SNDR of 13.1 to 13.5 dB, DNL of 99 to 111 LSB and INL of 157 to 200 LSB over the 8
-samples, so model_sndr fails, where the clean tree gives 59.06 dB or more.
+samples, so model_sndr fails, where the clean tree gave 59.06 dB or more (59.13 dB or more in the CI run of cd1e413, where
+signoff run caught the fault again).

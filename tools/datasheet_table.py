@@ -45,6 +45,13 @@ ROWS = [
 NO_CORNERS = {"logic_setup_slack", "logic_hold_slack"}
 
 
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+
+
+def corner_order(corner):
+    return CORNERS.index(corner) if corner in CORNERS else len(CORNERS)
+
+
 def read_values(build, configuration):
     path = os.path.join(build, "signoff", configuration, "spec", "values.csv")
     values = {}
@@ -70,7 +77,7 @@ def table_lines(build):
         if not entries:
             raise SystemExit(f"datasheet_table: the run has no value of {configuration} {row}")
         values = [value for _, value in entries]
-        corners = sorted({where.split()[0].rstrip(",") for where, _ in entries})
+        corners = sorted({where.split()[0].rstrip(",") for where, _ in entries}, key=corner_order)
         if row in NO_CORNERS:
             corners = ["flow"]
         typical = [value for where, value in entries if where.split()[0].rstrip(",") == "tt"]

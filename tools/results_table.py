@@ -13,19 +13,33 @@ import tomllib
 CONFIGURATIONS = ["adc", "review", "ota_core"]
 START = "<!-- results table: written by tools/results_table.py -->"
 END = "<!-- end of results table -->"
-SOURCES = ("Status says where each figure comes from. ota_core is drawn, and every bench that instantiates it "
-           "simulates its extracted netlist; the common-mode configurations of the loop bench and the tail bench "
-           "instantiate its two halves, which stay schematic, and every other block is schematic.")
+SOURCES = ("Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it "
+           "simulates its extracted netlist, with every other block as its schematic; the common-mode "
+           "configurations of the loop bench and the tail bench instantiate the core's two halves, which stay "
+           "schematic. Model figures come from the Python model on block simulations at the row's corner.")
+
+EXTRACTED = "transistors, extracted core"
+SCHEMATIC = "transistors, schematic"
+HALVES = "transistors, schematic halves of the core"
+
+# source of each bench's figures, and rows that differ from their bench
+BENCH_SOURCES = {"adc_dc": EXTRACTED, "modes": EXTRACTED, "sampling": EXTRACTED, "settle": EXTRACTED,
+                 "startup": EXTRACTED, "cm_error": EXTRACTED, "follower": EXTRACTED, "loop": EXTRACTED,
+                 "tail": HALVES, "ron": SCHEMATIC, "comparator": SCHEMATIC, "comparator_offset": SCHEMATIC,
+                 "phases": SCHEMATIC, "drivers": SCHEMATIC, "ladder": SCHEMATIC, "model": "model",
+                 "logic": "RTL in Icarus", "flow": "routed logic"}
+FIGURE_SOURCES = {"adc_dc.code_error_lsb": "model against transistors", "loop.cm_pm_deg": HALVES,
+                  "loop.cm_over_dm_ugf": HALVES, "loop.fast_gm_us": HALVES}
 
 
 def row_names(configuration):
-    """Row name by its 'about' text, which is how the spec table names a row."""
+    """Row name and figure by its 'about' text, which is how the spec table names a row."""
     names, files = {}, [configuration]
     while files:
         with open(files.pop(), "rb") as handle:
             data = tomllib.load(handle)
         for spec in data.get("spec", []):
-            names[spec.get("about", spec["name"])] = spec["name"]
+            names[spec.get("about", spec["name"])] = (spec["name"], spec["figure"])
         included = data.get("include", [])
         files += [included] if isinstance(included, str) else included
     return names
@@ -40,7 +54,9 @@ def read_table(path, names):
         about, limit, worst, unit, where, _, _, status = cells[:8]
         if about not in names:
             raise SystemExit(f"results_table: no row of the configuration is about '{about}'")
-        rows[names[about]] = {"limit": limit, "worst": worst, "unit": unit, "where": where, "status": status}
+        name, figure = names[about]
+        rows[name] = {"limit": limit, "worst": worst, "unit": unit, "where": where, "status": status,
+                      "figure": figure}
     return rows
 
 
@@ -61,9 +77,26 @@ def pick(values, limit):
     return max(values, key=abs)
 
 
+def source(configuration, figure):
+    if configuration == "ota_core":
+        return "extracted core"
+    if figure in FIGURE_SOURCES:
+        return FIGURE_SOURCES[figure]
+    bench = figure.split(".")[0]
+    if bench not in BENCH_SOURCES:
+        raise SystemExit(f"results_table: no source is known for the bench {bench}")
+    return BENCH_SOURCES[bench]
+
+
+def status(text):
+    """signoff's status without its netlist words, which the Source column gives."""
+    return text.replace(" on the schematic", "")
+
+
 def lines(build, label):
     out = [START, "", f"From {label}. {SOURCES}", "",
-           "| Configuration | Row | Limit | At tt | Worst | Where | Status |", "|---|---|---|---|---|---|---|"]
+           "| Configuration | Row | Limit | At tt | Worst | Where | Status | Source |",
+           "|---|---|---|---|---|---|---|---|"]
     for name in CONFIGURATIONS:
         folder = os.path.join(build, "signoff", name, "spec")
         table, csv_path = os.path.join(folder, "table.md"), os.path.join(folder, "values.csv")
@@ -76,7 +109,7 @@ def lines(build, label):
             shown = f"{pick(at_tt, entry['limit']):.4g}" if at_tt else "not run"
             unit = f" {entry['unit']}" if entry["unit"] not in ("", "-") else ""
             out.append(f"| {name} | {row} | {entry['limit']}{unit} | {shown} | {entry['worst']} | "
-                       f"{entry['where']} | {entry['status']} |")
+                       f"{entry['where']} | {status(entry['status'])} | {source(name, entry['figure'])} |")
     return out + ["", END]
 
 

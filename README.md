@@ -17,65 +17,68 @@ The residue amplifier core is drawn in Magic, and the converter benches simulate
                           │                       │
  CLK ──► [phases: φ1 φ1e φ2 φ2e] ──► [drivers: retiming latches, switch gates, DAC decode]
                                               ▲ mode levels            │ up, dn, b
- RST_N, EN ──► [logic: reset, sequencer, code assembly] ◄──────────────┘
+ RST_N, EN ──► [logic: sequencer, calibration, codes] ◄────────────────┘
  IBIAS ──► [bias: mirror, enable] ──► ota_core                    ──► DOUT[9:0], CAL_DONE
 ```
+
+The [datasheet](doc/datasheet.rst) gives the pins, the timing of a frame and of calibration, the electrical
+table over the corners and the main curves.
 
 ## Results
 
 <!-- results table: written by tools/results_table.py -->
 
-From .ci/run on a fresh clone of commit 6c316b1 on 2026-12-25 (wall time 1001 s). Status says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist; the common-mode configurations of the loop bench and the tail bench instantiate its two halves, which stay schematic, and every other block is schematic.
+From .ci/run on a fresh clone of commit cd1e413 on 2026-12-26 (wall time 1440 s). Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic; the common-mode configurations of the loop bench and the tail bench instantiate the core's two halves, which stay schematic. Model figures come from the Python model on block simulations at the row's corner.
 
-| Configuration | Row | Limit | At tt | Worst | Where | Status |
-|---|---|---|---|---|---|---|
-| adc | power | at most 300 uW | 167.1 | 167.07 | tt | met on the schematic |
-| adc | dc_fit_tt | at most 3 LSB | 0.5833 | 0.58333 | tt | met on the schematic |
-| adc | dc_fit | at most 3 LSB | 0.5833 | 1.0357 | ff_cold | met on the schematic |
-| adc | settling | at most 0.78 mV | 0.0538 | 0.3205 | ss_hot | met on the schematic |
-| adc | dm_phase_margin | at least 60 deg | 74.57 | 72.41 | ff_cold | met on the schematic |
-| adc | cm_phase_margin | at least 50 deg | 53.45 | 53.45 | tt | met on the schematic |
-| adc | cm_bandwidth | at least 1 | 0.3754 | 0.3522 | ff_cold | missed on the schematic (stretch) |
-| adc | cm_error | at most 15 mV | 9.613 | 11.45 | ff_cold sample 3 | met on the schematic |
-| adc | startup | at most 10 us | 2.659 | 3.1035 | ss_hot | met on the schematic |
-| adc | model_sndr | at least 56 dB | not run |  |  | not measured |
-| adc | model_sndr_stretch | at least 59 dB | not run |  |  | not measured (stretch) |
-| adc | model_dnl | at most 0.5 LSB | not run |  |  | not measured |
-| adc | model_inl | at most 1 LSB | not run |  |  | not measured |
-| adc | model_agreement | at most 1 LSB | not run |  |  | not measured |
-| adc | logic_bench | at most 0 | not run |  |  | not measured |
-| adc | logic_reset | at most 0 | 0 | 0 | tt | met |
-| adc | logic_setup_slack | at least 0 ns | not run |  |  | not measured |
-| adc | logic_hold_slack | at least 0 ns | not run |  |  | not measured |
-| adc | logic_route | at most 0 | not run |  |  | not measured |
-| review | follower_slope | at most 3 % | 0.9563 | 1.1212 | ff_cold | met on the schematic |
-| review | dda_headroom | at least 0.25 V | 0.6101 | 0.40331 | ss_cold | met on the schematic |
-| review | cm_inject | at most 1.5 mV | 0.1751 | 0.219 | ss_hot | met on the schematic |
-| review | cm_skew | at most 1 mV | 0.1646 | 0.20702 | ss_hot | met on the schematic |
-| review | fast_gm | at least 60 uS | 66.59 | 60.86 | ss_hot | met on the schematic |
-| review | tail_spread | at most 4.4 uA | 3.497 | 4.0306 | ff_cold, sigma of 8 samples | met on the schematic |
-| review | clock0_transfer | at most 1 mV | 0.2147 | 0.32159 | ff_cold | met on the schematic |
-| review | cal_dac_step | at most 0.5 mV | 0.2804 | 0.31322 | ss_hot | met on the schematic |
-| review | mode_order | at least 0 ns | 4.025 | 2.8639 | ff_cold | met on the schematic |
-| review | ron_transmission_gate | at most 5 kOhm | 1.894 | 3.8598 | ss_cold | met |
-| review | ron_summing_node | at most 5 kOhm | 1.574 | 4.5952 | ss_cold | met |
-| review | ron_vcm | at most 5 kOhm | 1.574 | 4.5952 | ss_cold | met |
-| review | ron_vrefp | at most 5 kOhm | 1.741 | 2.1346 | ss_hot | met |
-| review | ron_vrefn | at most 5 kOhm | 0.818 | 1.3319 | ss_hot | met |
-| review | late_input_sample | at most 0.1 LSB | 0.03996 | 0.076941 | ff_cold | met on the schematic |
-| review | reset_settled | at most 0.2 mV | not run | 0.020707 | ss_hot sample 1 | met on the schematic |
-| review | reset_settled_corners | at most 0.2 mV | 0.001772 | 0.0017722 | tt | met on the schematic |
-| review | comparator_latches | at most 0 | 0 | 0 | tt | met on the schematic |
-| review | driver_gates | at most 0 | 0 | 0 | tt | met on the schematic |
-| review | gap_12 | at least 1 ns | 3.958 | 2.7935 | ff_cold | met on the schematic |
-| review | gap_21 | at least 1 ns | 3.958 | 2.7934 | ff_cold | met on the schematic |
-| review | offset_up_norm | at least -60, at most 60 mV | 40.67 | 40.667 | tt, 3sigma of 8 samples | met on the schematic |
-| review | offset_dn_norm | at least -60, at most 60 mV | -36.19 | -36.186 | tt, 3sigma of 8 samples | met on the schematic |
-| review | offset_up_zero | at least -60, at most 60 mV | 19.43 | 19.629 | ss_hot, 3sigma of 8 samples | met on the schematic |
-| review | offset_up_plus | at least -60, at most 60 mV | 50.48 | 52.263 | ss_hot, 3sigma of 8 samples | met on the schematic |
-| review | offset_up_minus | at least -60, at most 60 mV | -40.12 | -41.958 | ss_hot, 3sigma of 8 samples | met on the schematic |
-| review | offset_worst | at most 60 mV | 33.01 | 35.352 | ss_hot sample 5 | met on the schematic |
-| ota_core | settling | at most 0.78 mV | 0.0538 | 0.3205 | ss_hot | met |
+| Configuration | Row | Limit | At tt | Worst | Where | Status | Source |
+|---|---|---|---|---|---|---|---|
+| adc | power | at most 300 uW | 166.9 | 166.95 | tt | met | transistors, extracted core |
+| adc | dc_fit_tt | at most 3 LSB | 0.4881 | 0.4881 | tt | met | transistors, extracted core |
+| adc | dc_fit | at most 3 LSB | 0.4881 | 0.4881 | tt | met | transistors, extracted core |
+| adc | settling | at most 0.78 mV | 0.0538 | 0.3205 | ss_hot | met | transistors, extracted core |
+| adc | dm_phase_margin | at least 60 deg | 74.57 | 72.41 | ff_cold | met | transistors, extracted core |
+| adc | cm_phase_margin | at least 50 deg | 53.45 | 53.45 | tt | met | transistors, schematic halves of the core |
+| adc | cm_bandwidth | at least 1 | 0.3754 | 0.3522 | ff_cold | missed (stretch) | transistors, schematic halves of the core |
+| adc | cm_error | at most 15 mV | 9.613 | 11.45 | ff_cold sample 3 | met | transistors, extracted core |
+| adc | startup | at most 10 us | 2.659 | 3.1035 | ss_hot | met | transistors, extracted core |
+| adc | model_sndr | at least 56 dB | not run | 59.131 | ss_hot sample 8 | met | model |
+| adc | model_sndr_stretch | at least 59 dB | not run | 59.131 | ss_hot sample 8 | met (stretch) | model |
+| adc | model_dnl | at most 0.5 LSB | not run | 0.28145 | ss_hot sample 7 | met | model |
+| adc | model_inl | at most 1 LSB | not run | 0.50439 | ss_hot sample 1 | met | model |
+| adc | model_agreement | at most 1 LSB | 1 | 1 | tt | met | model against transistors |
+| adc | logic_bench | at most 0 | 0 | 0 | tt | met | RTL in Icarus |
+| adc | logic_reset | at most 0 | 0 | 0 | tt | met | RTL in Icarus |
+| adc | logic_setup_slack | at least 0 ns | 20.61 | 20.612 | tt | met | routed logic |
+| adc | logic_hold_slack | at least 0 ns | 0.1286 | 0.1286 | tt | met | routed logic |
+| adc | logic_route | at most 0 | 0 | 0 | tt | met | routed logic |
+| review | follower_slope | at most 3 % | 0.9563 | 1.1212 | ff_cold | met | transistors, extracted core |
+| review | dda_headroom | at least 0.25 V | 0.6101 | 0.40331 | ss_cold | met | transistors, extracted core |
+| review | cm_inject | at most 1.5 mV | 0.1751 | 0.219 | ss_hot | met | transistors, extracted core |
+| review | cm_skew | at most 1 mV | 0.1646 | 0.20702 | ss_hot | met | transistors, extracted core |
+| review | fast_gm | at least 60 uS | 66.59 | 60.86 | ss_hot | met | transistors, schematic halves of the core |
+| review | tail_spread | at most 4.4 uA | 3.497 | 4.0306 | ff_cold, sigma of 8 samples | met | transistors, schematic halves of the core |
+| review | clock0_transfer | at most 1 mV | 0.2147 | 0.32233 | ff_cold | met | transistors, extracted core |
+| review | cal_dac_step | at most 0.5 mV | 0.2955 | 0.44974 | ff_cold | met | transistors, extracted core |
+| review | mode_order | at least 0 ns | 4.026 | 2.8631 | ff_cold | met | transistors, extracted core |
+| review | ron_transmission_gate | at most 5 kOhm | 1.894 | 3.8598 | ss_cold | met | transistors, schematic |
+| review | ron_summing_node | at most 5 kOhm | 1.574 | 4.5952 | ss_cold | met | transistors, schematic |
+| review | ron_vcm | at most 5 kOhm | 1.574 | 4.5952 | ss_cold | met | transistors, schematic |
+| review | ron_vrefp | at most 5 kOhm | 1.741 | 2.1346 | ss_hot | met | transistors, schematic |
+| review | ron_vrefn | at most 5 kOhm | 0.818 | 1.3319 | ss_hot | met | transistors, schematic |
+| review | late_input_sample | at most 0.1 LSB | 0.03998 | 0.077037 | ff_cold | met | transistors, extracted core |
+| review | reset_settled | at most 0.2 mV | not run | 0.020713 | ss_hot sample 1 | met | transistors, extracted core |
+| review | reset_settled_corners | at most 0.2 mV | 0.001776 | 0.0017756 | tt | met | transistors, extracted core |
+| review | comparator_latches | at most 0 | 0 | 0 | tt | met | transistors, schematic |
+| review | driver_gates | at most 0 | 0 | 0 | tt | met | transistors, schematic |
+| review | gap_12 | at least 1 ns | 3.958 | 2.7935 | ff_cold | met | transistors, schematic |
+| review | gap_21 | at least 1 ns | 3.958 | 2.7934 | ff_cold | met | transistors, schematic |
+| review | offset_up_norm | at least -60, at most 60 mV | -35.45 | -35.449 | tt, 3sigma of 8 samples | met | transistors, schematic |
+| review | offset_dn_norm | at least -60, at most 60 mV | 36.26 | 36.264 | tt, 3sigma of 8 samples | met | transistors, schematic |
+| review | offset_up_zero | at least -60, at most 60 mV | 18.67 | 18.856 | ss_hot, 3sigma of 8 samples | met | transistors, schematic |
+| review | offset_up_plus | at least -60, at most 60 mV | -53.9 | -53.902 | tt, 3sigma of 8 samples | met | transistors, schematic |
+| review | offset_up_minus | at least -60, at most 60 mV | 50.76 | 50.765 | tt, 3sigma of 8 samples | met | transistors, schematic |
+| review | offset_worst | at most 60 mV | 33.79 | 33.789 | tt sample 3 | met | transistors, schematic |
+| ota_core | settling | at most 0.78 mV | 0.0538 | 0.3205 | ss_hot | met | extracted core |
 
 <!-- end of results table -->
 
@@ -144,7 +147,9 @@ comparator decisions 10 ns after the CLK rise and gives RST_N and EN a 20 ns bou
 because their release is retimed by the two-flop synchroniser. The converter's configuration runs the
 same script as its bench "flow".
 
-From `signoff sim signoff/adc.toml flow --corner tt` on 2026-12-26 (extracted layout, 346 s wall time):
+From `signoff sim signoff/adc.toml flow --corner tt` on 2026-12-26 (routed layout with the flow's
+extracted parasitics, 346 s wall time); the flow's bench in the CI run of the results table gave the same
+figures:
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
@@ -199,8 +204,8 @@ The deck's CPU time is not halved. `tools/deck_cpu.sh` ran the deck of commit 8d
 commit 610130f side by side at tt on 2026-12-25: 374 s and 492 s of CPU, 50,653 and 51,524 accepted time
 points (about 390 and 397 a clock). The later deck is slower because the drawn core brings its wiring
 capacitance and the comparator pairs are twice as wide. In the CI run of the results table the converter
-runs took 581 s at tt, 616 s at ss_cold, 572 s at ss_hot and 747 s at ff_cold, with 51,470 to 53,451
-accepted and 19,023 to 20,029 rejected time points and 295,487 to 420,207 Newton iterations (ngspice's
+runs took 503 s at tt, 547 s at ss_cold, 519 s at ss_hot and 692 s at ff_cold, with 51,614 to 53,398
+accepted and 19,112 to 20,220 rejected time points and 296,523 to 421,085 Newton iterations (ngspice's
 rusage, printed by .ci/run). The time goes into the first 10 ns after each clock edge, where the phase
 generator, the drivers and the comparators switch, and three quarters of it into device evaluation.
 While the logic's code models are present ngspice holds trtol at 1. Every setting tried that would have
@@ -208,7 +213,8 @@ halved the time (xtrtol 7 with or without a charge tolerance of 1 fC, xtrtol 3, 
 Gear integration, capacitance on the latches' storage nodes) moved codes or the supply power, so the deck
 keeps trtol at 1 (doc/failures.rst). The converter bench's time-out is 60 minutes, three times the
 slowest run measured (977 s at ff_cold in a full `make test` of 2026-12-25 with the crossings running
-beside it).
+beside it). The whole of that CI run took 1440 s on 8 cores: the specification's configuration took
+1096 s for its rows and 327 s for its three faults, and the flow's bench 359 s within it.
 
 ## Documents
 
