@@ -71,7 +71,8 @@ the last residue to a quarter LSB. Frames follow each other without a gap, so th
 
 The code of a frame is formed from its decisions at the CLK fall in clock 0 of the next frame and is held
 on DOUT for eleven clocks. The latency from the sampling instant to the new DOUT is therefore eleven clocks,
-4.0 µs. DOUT changes on a falling edge of CLK, so it should be captured on the rising edge.
+4.0 µs. DOUT changes just after a falling edge of CLK and then holds for eleven clocks, so a receiver
+can capture it at the next CLK fall or later. The logic flow times it for capture at the next fall.
 
 The decisions are ternary, and the logic adds them with weights Wk = 2^(12−k)·(1 + (k−1)·ε) in eighth-LSB
 units, where ε is the stage's radix error measured at calibration. The input range clamps at codes 0 and
