@@ -5,37 +5,37 @@ set -u
 cd "$(dirname "$0")/.."
 work=${SIGNOFF_DIR:-build/logic/bench}
 mkdir -p "$work"
-
-sources=()
-for name in reset_sync sequencer calibration code_assembly llacyra_logic llacyra_cosim; do
-  sources+=("rtl/$name.sv")
-done
-
+sources=(rtl/*.sv)
 broken=0
 
-# figure LOG NAME: the last "NAME = number" of a log
+# simulate NAME TOP PLUSARG [options]: compile and run one bench, its output in NAME.log
+simulate() {
+  local name=$1 top=$2 plusarg=$3
+  shift 3
+  if ! iverilog -g2012 -o "$work/$name.vvp" -s "$top" "$@" "${sources[@]}" "tests/logic/$top.sv"; then
+    echo "$name: iverilog failed"
+    return 1
+  fi
+  if ! vvp -n "$work/$name.vvp" $plusarg > "$work/$name.log" 2>&1; then
+    tail -20 "$work/$name.log"
+    echo "$name: vvp failed"
+    return 1
+  fi
+}
+
+# figure NAME FIGURE: the last "FIGURE = number" of a run's log
 figure() {
-  sed -n "s/^$2 = \([0-9][0-9]*\)\$/\1/p" "$1" | tail -1
+  sed -n "s/^$2 = \([0-9][0-9]*\)\$/\1/p" "$work/$1.log" | tail -1
 }
 
 # reset test
 unknown_outputs=
-if ! iverilog -g2012 -o "$work/reset_test.vvp" -s reset_test "${sources[@]}" \
-    tests/logic/reset_test.sv; then
-  echo "reset test: iverilog failed"
-  broken=1
-elif ! vvp -n "$work/reset_test.vvp" > "$work/reset_test.log" 2>&1; then
-  tail -20 "$work/reset_test.log"
-  echo "reset test: vvp failed"
-  broken=1
-else
+if simulate reset_test reset_test ""; then
   grep '^unknown at' "$work/reset_test.log" | head -20
-  unknown_outputs=$(figure "$work/reset_test.log" unknown_outputs)
-  if [ -z "$unknown_outputs" ]; then
-    tail -20 "$work/reset_test.log"
-    echo "reset test: no figure"
-    broken=1
-  fi
+  unknown_outputs=$(figure reset_test unknown_outputs)
+  [ -n "$unknown_outputs" ] || { tail -20 "$work/reset_test.log"; echo "reset test: no figure"; broken=1; }
+else
+  broken=1
 fi
 
 # One build for each number of calibration pairs, with a short start-up
@@ -44,24 +44,14 @@ fi
 failures=0
 for pairs in 16 1; do
   cases=tests/cases/logic_pairs$pairs.txt
-  run=$work/logic_pairs$pairs
-  if ! iverilog -g2012 -o "$run.vvp" -s logic_bench -P logic_bench.CAL_PAIRS=$pairs \
-      -P logic_bench.WAIT_CLOCKS=4 "${sources[@]}" tests/logic/logic_bench.sv; then
-    echo "logic bench at N = $pairs: iverilog failed"
-    broken=1
-    continue
-  fi
-  if ! vvp -n "$run.vvp" +cases="$cases" > "$run.log" 2>&1; then
-    tail -20 "$run.log"
-    echo "logic bench at N = $pairs: no result from $cases"
-    broken=1
-    continue
-  fi
-  grep '^FAIL' "$run.log" | head -20
-  value=$(figure "$run.log" failures)
-  count=$(figure "$run.log" cases)
+  run=logic_pairs$pairs
+  simulate "$run" logic_bench "+cases=$cases" -P logic_bench.CAL_PAIRS=$pairs \
+    -P logic_bench.WAIT_CLOCKS=4 || { broken=1; continue; }
+  grep '^FAIL' "$work/$run.log" | head -20
+  value=$(figure "$run" failures)
+  count=$(figure "$run" cases)
   if [ -z "$value" ] || [ -z "$count" ]; then
-    tail -20 "$run.log"
+    tail -20 "$work/$run.log"
     echo "logic bench at N = $pairs: no figure"
     broken=1
     continue

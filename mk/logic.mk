@@ -1,7 +1,6 @@
 # Logic: d_cosim model and Icarus benches
 
-LOGIC_SOURCES := $(addprefix rtl/,reset_sync.sv sequencer.sv calibration.sv \
-	code_assembly.sv llacyra_logic.sv llacyra_cosim.sv)
+LOGIC_SOURCES := $(wildcard rtl/*.sv)
 LOGIC_MODEL := build/logic/llacyra_cosim.so
 LOGIC_WORK := build/logic/verilator
 

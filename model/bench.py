@@ -6,6 +6,7 @@ import time
 
 import numpy as np
 
+from measure.deck import signoff_paths
 from measure.fit import MeasureError
 from model import arithmetic, metrics
 from model.blocks import measure, save
@@ -89,11 +90,9 @@ def figures(parameters, seed):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder, header, netlist = signoff_paths()
         seed = int(os.environ["SIGNOFF_SEED"])
-    except (KeyError, ValueError) as error:
+    except (MeasureError, KeyError, ValueError) as error:
         print(f"model: no signoff setting {error}", file=sys.stderr)
         return 1
 

@@ -3,21 +3,17 @@
 import json
 import os
 import re
-import subprocess
 import time
 from dataclasses import dataclass, field
 
 import numpy as np
 
+from measure.deck import ROOT, start
 from measure.fit import MeasureError
 from measure.wrdata import read_columns
 from model.stage import Offsets
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
-
-# the settings that signoff gives every deck
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 # The OTA has 165 ns of phi1 to settle a residue step.
 SETTLE_TIME = 165e-9
@@ -52,16 +48,6 @@ class Parameters:
     seconds: dict = field(default_factory=dict)
 
 
-def compose(deck, header, netlist):
-    """A deck of the project with signoff's header and cells after its title line."""
-    try:
-        lines = open(deck).read().split("\n")
-    except OSError as error:
-        raise MeasureError(f"cannot read {deck}: {error}")
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body + [".end", ""])
-
-
 def run_deck(name, deck, header, netlist, folder, outputs=()):
     """Run one deck with ngspice in folder; its log, or MeasureError when ngspice fails.
 
@@ -70,15 +56,8 @@ def run_deck(name, deck, header, netlist, folder, outputs=()):
     for output in outputs:
         if os.path.exists(os.path.join(folder, output)):
             os.remove(os.path.join(folder, output))
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(compose(deck, header, netlist))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(SPICEINIT) + "\n")
+    status = start(name, deck, header, netlist, folder).wait()
     log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
     log = open(log_path).read()
     if status != 0:
         raise MeasureError(f"ngspice exited with {status} on {name}.sp, see {log_path}")

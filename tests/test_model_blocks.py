@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.fit import MeasureError
-from model.blocks import (SETTLE_TIME, Parameters, compose, figures, integrated_noise, load, save,
+from model.blocks import (SETTLE_TIME, Parameters, figures, integrated_noise, load, save,
                           staircase_of)
 from model.converter import cycle_gain, dc_codes, inverse_beta, stage_from
 from model.stage import Offsets
@@ -123,14 +123,6 @@ def test_figures_read_the_last_value_of_each_name():
 def test_figures_refuse_missing_or_garbled_values(log):
     with pytest.raises(MeasureError):
         figures(log, ["cs_p"], "deck")
-
-
-def test_compose_puts_the_includes_after_the_title(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("Title line\nR1 a 0 1k\n.end\n")
-    lines = compose(str(deck), "/h.spice", "/n.spice").split("\n")
-    assert lines[:4] == ["Title line", ".include /h.spice", ".include /n.spice", "R1 a 0 1k"]
-    assert lines.count(".end") == 1
 
 
 def test_integrated_noise_of_a_white_spectrum():

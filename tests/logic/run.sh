@@ -6,10 +6,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$root/build/logic/tests
 mkdir -p "$work"
 
-sources=()
-for name in reset_sync sequencer calibration code_assembly llacyra_logic llacyra_cosim; do
-  sources+=("$root/rtl/$name.sv")
-done
+sources=("$root"/rtl/*.sv)
 
 failures=0
 unknown_outputs=0
