@@ -126,7 +126,7 @@ Cases from the second reading
 Status
 ------
 
-In the CI run of the README's results table (commit 85d3211) every row of the review configuration is
+In the CI run of the README's results table (commit 8dc22ac) every row of the review configuration is
 met, and review ends SIGNOFF PASS. late_input_sample (R4) reads 0.077 LSB at ff_cold against 0.1 LSB on
 the extracted core, since the drawn input pair's two tracks are as long as each other (doc/failures.rst).
 The R3 figures come from the channel bench at every corner: the clock-0 transfer is within 0.33 mV of

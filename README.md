@@ -28,7 +28,7 @@ table over the corners and the main curves.
 
 <!-- results table: written by tools/results_table.py -->
 
-From .ci/run on a fresh clone of commit 85d3211 on 2026-12-26 (wall time 1511 s). Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic; the common-mode configurations of the loop bench and the tail bench instantiate the core's two halves, which stay schematic. Model figures come from the Python model on block simulations at the row's corner.
+From .ci/run on a fresh clone of commit 8dc22ac on 2026-12-26 (wall time 1528 s). Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic; the common-mode configurations of the loop bench and the tail bench instantiate the core's two halves, which stay schematic. Model figures come from the Python model on block simulations at the row's corner.
 
 | Configuration | Row | Limit | At tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -204,7 +204,7 @@ The deck's CPU time is not halved. `tools/deck_cpu.sh` ran the deck of commit 8d
 commit 610130f side by side at tt on 2026-12-25: 374 s and 492 s of CPU, 50,653 and 51,524 accepted time
 points (about 390 and 397 a clock). The later deck is slower because the drawn core brings its wiring
 capacitance and the comparator pairs are twice as wide. In the CI run of the results table the converter
-runs took 527 s at tt, 584 s at ss_cold, 534 s at ss_hot and 760 s at ff_cold, with 51,614 to 53,398
+runs took 561 s at tt, 595 s at ss_cold, 562 s at ss_hot and 791 s at ff_cold, with 51,614 to 53,398
 accepted and 19,112 to 20,220 rejected time points and 296,523 to 421,085 Newton iterations (ngspice's
 rusage, printed by .ci/run). The time goes into the first 10 ns after each clock edge, where the phase
 generator, the drivers and the comparators switch, and three quarters of it into device evaluation.
@@ -213,9 +213,9 @@ halved the time (xtrtol 7 with or without a charge tolerance of 1 fC, xtrtol 3, 
 Gear integration, capacitance on the latches' storage nodes) moved codes or the supply power, so the deck
 keeps trtol at 1 (doc/failures.rst). The converter bench's time-out is 60 minutes, three times the
 slowest run measured (977 s at ff_cold in a full `make test` of 2026-12-25 with the crossings running
-beside it). The whole of that CI run took 1511 s on 8 cores: the specification's configuration took
-1168 s for its rows and 324 s for its three faults, and the stock flow 371 s within it. The run of commit
-cd1e413 before it gave the same figures in 1440 s.
+beside it). The whole of that CI run took 1528 s on 8 cores: the specification's configuration took
+1178 s for its rows and 333 s for its three faults, and the stock flow 360 s within it. The runs of
+commits cd1e413 and 85d3211 before it gave the same figures in 1440 s and 1511 s.
 
 ## Documents
 
