@@ -19,7 +19,7 @@ XRin inn xn 0 sky130_fd_pr__res_high_po w=0.35 l=200
 XRfp xp op 0 sky130_fd_pr__res_high_po w=0.35 l=200
 XRfn xn on 0 sky130_fd_pr__res_high_po w=0.35 l=200
 
-Xdut xn xp op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
+Xdut xn xp op on op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
 
 * output loads: CH through its switch, comparator input, wire estimate
 XChp op tp sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32

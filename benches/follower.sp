@@ -17,7 +17,7 @@ XRin inn xn 0 sky130_fd_pr__res_high_po w=0.35 l=200
 XRfp xp op 0 sky130_fd_pr__res_high_po w=0.35 l=200
 XRfn xn on 0 sky130_fd_pr__res_high_po w=0.35 l=200
 
-Xdut xn xp op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
+Xdut xn xp op on op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
 
 XCcp op 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 XCcn on 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16

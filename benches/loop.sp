@@ -77,7 +77,7 @@ Cx x vss 100f
 * amplify, differential
 Ib_da vdd ib_da 5u
 Xb_da ib_da en vdd 0 bn_da bnc_da bp_da bpc_da bias
-Xa_da xn_da xp_da ap_da an_da vcm bn_da bnc_da bp_da bpc_da vdd 0 ota_core
+Xa_da xn_da xp_da ap_da an_da ap_da an_da vcm bn_da bnc_da bp_da bpc_da vdd 0 ota_core
 Vvp_da ap_da op_da dc 0 ac 0
 Vvn_da on_da an_da dc 0 ac 0
 Iip_da 0 ap_da dc 0 ac 0
@@ -88,7 +88,7 @@ Xnn_da on_da xn_da vcm vdd 0 amplify
 * transfer, differential
 Ib_dt vdd ib_dt 5u
 Xb_dt ib_dt en vdd 0 bn_dt bnc_dt bp_dt bpc_dt bias
-Xa_dt xn_dt xp_dt ap_dt an_dt vcm bn_dt bnc_dt bp_dt bpc_dt vdd 0 ota_core
+Xa_dt xn_dt xp_dt ap_dt an_dt ap_dt an_dt vcm bn_dt bnc_dt bp_dt bpc_dt vdd 0 ota_core
 Vvp_dt ap_dt op_dt dc 0 ac 0
 Vvn_dt on_dt an_dt dc 0 ac 0
 Iip_dt 0 ap_dt dc 0 ac 0
@@ -99,7 +99,7 @@ Xnn_dt on_dt xn_dt vcm vdd 0 transfer
 * unity, differential
 Ib_du vdd ib_du 5u
 Xb_du ib_du en vdd 0 bn_du bnc_du bp_du bpc_du bias
-Xa_du xn_du xp_du ap_du an_du vcm bn_du bnc_du bp_du bpc_du vdd 0 ota_core
+Xa_du xn_du xp_du ap_du an_du ap_du an_du vcm bn_du bnc_du bp_du bpc_du vdd 0 ota_core
 Vvp_du ap_du op_du dc 0 ac 0
 Vvn_du on_du an_du dc 0 ac 0
 Iip_du 0 ap_du dc 0 ac 0
@@ -110,7 +110,7 @@ Xnn_du on_du xn_du vcm vdd 0 unity
 * reset, differential
 Ib_dr vdd ib_dr 5u
 Xb_dr ib_dr en vdd 0 bn_dr bnc_dr bp_dr bpc_dr bias
-Xa_dr xn_dr xp_dr ap_dr an_dr vcm bn_dr bnc_dr bp_dr bpc_dr vdd 0 ota_core
+Xa_dr xn_dr xp_dr ap_dr an_dr ap_dr an_dr vcm bn_dr bnc_dr bp_dr bpc_dr vdd 0 ota_core
 Vvp_dr ap_dr op_dr dc 0 ac 0
 Vvn_dr on_dr an_dr dc 0 ac 0
 Iip_dr 0 ap_dr dc 0 ac 0

@@ -43,7 +43,7 @@ Vstep_n refn_s 0 pwl(0 0.9 150n 0.9 151n 0.400 514n 0.400 515n 0.400 878n 0.400 
 + 13619n 0.900)
 Rstep_n refn_s refn 50
 
-Xdut xn xp op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
+Xdut xn xp op on op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
 
 * one side of the stage in amplify, as in the settling bench: Cf from out to x,
 * Cs to the reference, CH to VCM, comparator input 20 fF; plain capacitors

@@ -14,7 +14,7 @@ Rref_p refp_s refp 50
 Vref_n refn_s 0 dc 0.9
 Rref_n refn_s refn 50
 
-Xdut xn xp op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
+Xdut xn xp op on op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
 
 * switch held on
 .subckt model_on a b vdd vss

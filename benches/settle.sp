@@ -22,7 +22,7 @@ Rstep_p refp_s refp 50
 Vstep_n refn_s 0 pwl(0 0.9 150n 0.9 151n 1.3)
 Rstep_n refn_s refn 50
 
-Xdut xn xp op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
+Xdut xn xp op on op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
 
 * one side of the stage in amplify: Cf from out to x, Cs to the reference,
 * CH to VCM, comparator input 20 fF; plain capacitors are wire estimates

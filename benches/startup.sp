@@ -9,7 +9,7 @@ Ccm vcm 0 10n
 .subckt stage vdd en vcm op on
 Ibias vdd ibias 5u
 Xbias ibias en vdd 0 ibn ibnc ibp ibpc bias
-Xdut xn xp op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
+Xdut xn xp op on op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
 XSrp xp vdd op 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSrn xn vdd on 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XChp op tp sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32

@@ -3,7 +3,7 @@
 
 * stage
 XMDAC inp inn vcm vrefp vrefn r10 r08 xp xn vop von tv tx bi bib bt btb bso bsob bfo bfob dpp_b dnp dpn_b dnn dz bfc hv hx xo xob vdd vss mdac
-XOTA xn xp vop von vcm ibn ibnc ibp ibpc vdd vss ota_core
+XOTA xn xp vop von vop von vcm ibn ibnc ibp ibpc vdd vss ota_core
 
 * comparators: up sees vop - von, dn sees von - vop
 XUP vop von r11 r10 r09 r08 r07 cclk enm enb snorm szero splus_u sminus_u up b vdd vss comparator

@@ -35,7 +35,7 @@ array set device {
     XM9 {pfet_01v8 vop ibpc fold_p vdd}        XM10 {pfet_01v8 von ibpc fold_n vdd}
     XM11 {nfet_01v8 vop ibnc sink_p vss}       XM12 {nfet_01v8 von ibnc sink_n vss}
     XM13 {nfet_01v8 sink_p ibn vss vss}        XM14 {nfet_01v8 sink_n ibn vss vss}
-    XF1 {nfet_03v3_nvt fsup vop fol_p vss}     XF2 {nfet_03v3_nvt fsup von fol_n vss}
+    XF1 {nfet_03v3_nvt fsup svop fol_p vss}    XF2 {nfet_03v3_nvt fsup svon fol_n vss}
     XF3 {nfet_03v3_nvt fsup vcm fol_c vss}
     XF4 {nfet_01v8 fol_p ibnc fsk_p vss}       XF5 {nfet_01v8 fol_n ibnc fsk_n vss}
     XF6 {nfet_01v8 fol_c ibnc fsk_c vss}
@@ -87,7 +87,7 @@ set rows {
     {XC1 XC3 XC2 XC4}
 }
 
-set ports {vip vin vop von vcm ibn ibnc ibp ibpc vdd vss}
+set ports {vip vin vop von svop svon vcm ibn ibnc ibp ibpc vdd vss}
 
 # The inputs stay on their own short tracks and are labelled there. Run
 # out to a trunk, vip took 13 fF from vop and the settled step came out
