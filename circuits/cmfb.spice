@@ -29,9 +29,11 @@ XR6 mid_c vss vss sky130_fd_pr__res_high_po w=0.69 l=1000
 * so the dividers form no pole and pass somewhat more than half the swing at
 * high frequency. A smaller XC3 lets the pair tails move mid_c and costs
 * common-mode loop gain.
-XC1 fol_p mid_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XC2 fol_n mid_n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XC3 fol_c mid_c sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* The bottom plates sit on the follower side, which drives them, so their
+* substrate capacitance stays off the divider's high-impedance node.
+XC1 mid_p fol_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XC2 mid_n fol_n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XC3 mid_c fol_c sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * exact tail reference, 2.4 uA
 XT1 tail_bias ibnc tail_sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

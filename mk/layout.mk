@@ -8,7 +8,7 @@ layout: $(LAYOUT_GDS)
 
 # Magic exits with success even when the script stops on an error. The GDS
 # is written last, so a run that stopped early leaves no GDS behind.
-$(LAYOUT_GDS): layout/ota_core.tcl layout/wiring.tcl mk/layout.mk
+$(LAYOUT_GDS): layout/ota_core.tcl layout/draw.tcl mk/layout.mk
 	rm -f $@
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl \
