@@ -118,15 +118,16 @@ Iin_dr an_dr 0 dc 0 ac 0
 Xnp_dr op_dr xp_dr vcm vdd 0 reset
 Xnn_dr on_dr xn_dr vcm vdd 0 reset
 
-* Common-mode loop, broken between the OTA outputs and the CMFB follower
-* gates, the only way the output level enters the CMFB. The OTA and the CMFB
-* are the two halves of ota_core, wired as there.
+* Common-mode loop, broken between the ota_core outputs and its sense ports.
+* The sense ports are the follower gates, the only way the output level
+* enters the CMFB, and the outputs keep the network. A Tian probe as above,
+* with the sense side as the rest of the loop, keeps the follower gates and
+* the sense tracks loaded onto the outputs.
 
 * amplify, common mode
 Ib_ca vdd ib_ca 5u
 Xb_ca ib_ca en vdd 0 bn_ca bnc_ca bp_ca bpc_ca bias
-Xo_ca xn_ca xp_ca op_ca on_ca bn_ca bnc_ca bp_ca bpc_ca vpf_ca vtc_ca vdd 0 ota
-Xc_ca sp_ca sn_ca vcm bn_ca bnc_ca bp_ca bpc_ca vpf_ca vtc_ca vdd 0 cmfb
+Xa_ca xn_ca xp_ca op_ca on_ca sp_ca sn_ca vcm bn_ca bnc_ca bp_ca bpc_ca vdd 0 ota_core
 Vvp_ca op_ca sp_ca dc 0 ac 0
 Vvn_ca on_ca sn_ca dc 0 ac 0
 Iip_ca 0 op_ca dc 0 ac 0
@@ -137,8 +138,7 @@ Xnn_ca on_ca xn_ca vcm vdd 0 amplify
 * transfer, common mode
 Ib_ct vdd ib_ct 5u
 Xb_ct ib_ct en vdd 0 bn_ct bnc_ct bp_ct bpc_ct bias
-Xo_ct xn_ct xp_ct op_ct on_ct bn_ct bnc_ct bp_ct bpc_ct vpf_ct vtc_ct vdd 0 ota
-Xc_ct sp_ct sn_ct vcm bn_ct bnc_ct bp_ct bpc_ct vpf_ct vtc_ct vdd 0 cmfb
+Xa_ct xn_ct xp_ct op_ct on_ct sp_ct sn_ct vcm bn_ct bnc_ct bp_ct bpc_ct vdd 0 ota_core
 Vvp_ct op_ct sp_ct dc 0 ac 0
 Vvn_ct on_ct sn_ct dc 0 ac 0
 Iip_ct 0 op_ct dc 0 ac 0
@@ -149,8 +149,7 @@ Xnn_ct on_ct xn_ct vcm vdd 0 transfer
 * unity, common mode
 Ib_cu vdd ib_cu 5u
 Xb_cu ib_cu en vdd 0 bn_cu bnc_cu bp_cu bpc_cu bias
-Xo_cu xn_cu xp_cu op_cu on_cu bn_cu bnc_cu bp_cu bpc_cu vpf_cu vtc_cu vdd 0 ota
-Xc_cu sp_cu sn_cu vcm bn_cu bnc_cu bp_cu bpc_cu vpf_cu vtc_cu vdd 0 cmfb
+Xa_cu xn_cu xp_cu op_cu on_cu sp_cu sn_cu vcm bn_cu bnc_cu bp_cu bpc_cu vdd 0 ota_core
 Vvp_cu op_cu sp_cu dc 0 ac 0
 Vvn_cu on_cu sn_cu dc 0 ac 0
 Iip_cu 0 op_cu dc 0 ac 0
@@ -161,8 +160,7 @@ Xnn_cu on_cu xn_cu vcm vdd 0 unity
 * reset, common mode
 Ib_cr vdd ib_cr 5u
 Xb_cr ib_cr en vdd 0 bn_cr bnc_cr bp_cr bpc_cr bias
-Xo_cr xn_cr xp_cr op_cr on_cr bn_cr bnc_cr bp_cr bpc_cr vpf_cr vtc_cr vdd 0 ota
-Xc_cr sp_cr sn_cr vcm bn_cr bnc_cr bp_cr bpc_cr vpf_cr vtc_cr vdd 0 cmfb
+Xa_cr xn_cr xp_cr op_cr on_cr sp_cr sn_cr vcm bn_cr bnc_cr bp_cr bpc_cr vdd 0 ota_core
 Vvp_cr op_cr sp_cr dc 0 ac 0
 Vvn_cr on_cr sn_cr dc 0 ac 0
 Iip_cr 0 op_cr dc 0 ac 0
@@ -177,11 +175,13 @@ set wr_vecnames
 set filetype=ascii
 
 op
-print v(op_ca) v(on_ca) v(ap_da) v(an_da) v(op_cr) v(ap_dr) v(vtc_ca) v(vpf_ca)
+print v(op_ca) v(on_ca) v(ap_da) v(an_da) v(op_cr) v(ap_dr) v(xa_ca.vtc) v(xa_ca.vpf)
 
 * gm of the fast-path PMOS sources, for the fast transconductance
-let gm_fast_p = @m.xo_ca.xm7.msky130_fd_pr__pfet_01v8[gm]
-let gm_fast_n = @m.xo_ca.xm8.msky130_fd_pr__pfet_01v8[gm]
+* The command writes in the sum over the devices that it finds on the nets
+* of XM7 and XM8, since the extraction renumbers and splits them.
+let gm_fast_p = FAST_GM_P
+let gm_fast_n = FAST_GM_N
 set gm_fast_p = "$&gm_fast_p"
 set gm_fast_n = "$&gm_fast_n"
 
@@ -263,7 +263,7 @@ wrdata loop_cm_volt.txt v_amplify i_amplify v_transfer i_transfer v_unity i_unit
 
 * fast path in amplify: sensed output level and the PMOS source gate
 let v_sense = (v(sp_ca) + v(sn_ca))/2
-let v_vpf = v(vpf_ca)
+let v_vpf = v(xa_ca.vpf)
 let gm_p = 0*v_sense + $gm_fast_p
 let gm_n = 0*v_sense + $gm_fast_n
 wrdata loop_fast.txt v_sense v_vpf gm_p gm_n

@@ -17,10 +17,8 @@ XRin inn xn 0 sky130_fd_pr__res_high_po w=0.35 l=200
 XRfp xp op 0 sky130_fd_pr__res_high_po w=0.35 l=200
 XRfn xn on 0 sky130_fd_pr__res_high_po w=0.35 l=200
 
-* The OTA and the CMFB are the two halves of ota_core, wired as there. They
-* stay schematic after the core is drawn, so the tail keeps its device name.
-Xamp xn xp op on ibn ibnc ibp ibpc vpf vtc vdd 0 ota
-Xcmfb op on vcm ibn ibnc ibp ibpc vpf vtc vdd 0 cmfb
+* core with its sense ports on the outputs, as in the channel
+Xdut xn xp op on op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
 
 * output loads: CH through its switch, comparator input, wire estimate
 XChp op tp sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32
@@ -35,8 +33,11 @@ Cwn on 0 50f
 .control
 set num_threads=1
 op
-let tail_ua = 1e6*@m.xamp.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
-let fixed_ua = 1e6*@m.xamp.xm3.msky130_fd_pr__nfet_01v8[id]
+
+* The command writes in the sums over the devices that it finds on the nets
+* of the tail devices XM4 and XM3, since the extraction renumbers and splits them.
+let tail_ua = 1e6*TAIL_ID
+let fixed_ua = 1e6*FIXED_ID
 let cm_mv = 1000*((v(op) + v(on))/2 - v(vcm))
 print fixed_ua cm_mv
 print tail_ua

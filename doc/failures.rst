@@ -318,3 +318,95 @@ gate on its 1 pF ladder tap (doc/crossings.rst). Three attempts were run on a co
 
 The ladder now has 0.5 pF taps. The calibration pair's error depends on how the taps recover between the
 two frames and is not monotonic in the tap capacitance, so its margin at ff_cold is 10 %.
+
+MIM plates shorted on the redrawn core
+--------------------------------------
+
+The first extraction of the redrawn core found all four MIM capacitors with both plates on one net, and
+vtc on the same net as vss. The generator brings the bottom plate up to metal4 along the capacitor's right
+edge. The top plate's metal4 drop was placed 0.5 um inside the left edge of the top-plate contact and the
+bottom plate's drop on a metal3 tab at the left edge, so the two metal4 drops touched. The bottom plate
+now leaves through the generator's own metal4 strap, the top plate through a drop near the other edge,
+and the script refuses any two metal4 drops or trunks of different nets closer than 0.7 um.
+
+vss shields left floating
+-------------------------
+
+LVS of the redrawn core then reported the vss port without the NMOS bodies, the dummies or the divider
+ends. The channel table kept one height for each net, so the shield trunks reached only the top shield
+of every channel. The other shields, among them the bottom shield of the input channel that carries the
+vss label, were separate pieces. The channel table now keeps every shield's height, and the vss trunks
+at both edges tie all of them.
+
+ibn joined to tail_sink
+-----------------------
+
+ibn and tail_sink first shared one track, ibn on the left half and tail_sink on the right. ibn's trunks
+at both edges stretched its span over the whole width, and LVS found XT1 and XT2 on ibn. tail_sink now
+shares a track with nbias, whose spans stay apart.
+
+Input-pair dummies kept by LVS
+------------------------------
+
+The dummy fingers at the ends of the input pair had their gates on vss and both stripes on tail. LVS
+counted them as a fourth nfet_01v8_lvt device, because it drops only a device whose terminals all sit
+on one net. Their gates now sit on tail too.
+
+Exact tails drawn AABB
+----------------------
+
+The exact tails were first placed as two mirrored pairs, XT5 with XT6 and XT7 with XT8. The mirror table
+exchanges tail_a and tail_b, so the right-hand devices came out on the other tail, and tail_a sat on
+the left half only. LVS passed, since all four devices are alike, but the new centroid row read
+13.43 um (signoff sim signoff/ota_core.toml centroids --corner tt, 2026-12-26). The four tails are now
+placed one by one, XT5 and XT6 outside and XT7 and XT8 inside, and the row reads 0.
+
+Metal3 spacing between neighbouring tracks
+------------------------------------------
+
+At a track pitch of 0.62 um, two via pads of 0.34 um on neighbouring tracks at the same x left 0.28 um of
+metal3, and KLayout and Magic both reported met3.2. The pitch is now 0.63 um, the tracks are as wide as
+the 0.33 um pads, and via2 and via3 keep the rule's enclosure.
+
+Tap contacts where rings of different heights met
+-------------------------------------------------
+
+Neighbouring devices first shared the vertical sides of their guard rings. Where the two rings were of
+different heights, the contact rows of the shared side started at different points and came closer
+than 0.17 um (licon.2, 14 places). Rings of equal height still share a side; rings of different heights
+are now 0.3 um apart.
+
+Wiring asymmetry of the redrawn core
+------------------------------------
+
+The first drawing that passed DRC and LVS missed three of the new wiring rows (signoff sim
+signoff/ota_core.toml pairs --corner tt, 2026-12-26): the inputs by 15 %, the fold nodes by 3.2 % and the
+follower sinks by 2.6 %.
+
+- vip's columns ran down past vin's track, so they were longer, and vip's track was wider than vin's.
+  vin's columns now continue to vip's track, and both tracks span the pair. The outer fingers of the
+  pair are vip's and couple to the dummies, so vin's track runs 0.35 um further at each end; the row
+  now reads 0.22 %.
+- The fold nodes took the PMOS drains on two tracks at different heights. The PMOS drains now land on
+  one mirrored track, and the pair's drains meet on two short local tracks drawn to one span. The row
+  reads 0.9 %.
+- Every ring was tied on its left side, including the right-hand device of each mirrored pair. The
+  right-hand device is now tied on its right side, and the follower sinks read 0 %.
+
+The tails' tracks, once XT5 to XT8 were placed alike, were of different lengths (4.2 %). They are now
+drawn as mirror images and read 1.1 %.
+
+Common-mode bandwidth, second attempt
+-------------------------------------
+
+The fast path's PMOS sources XM7 and XM8 were widened from 12 to 18 um (nine 2 um fingers), so that the
+same move of vpf steers half as much again into the fold nodes. Runs: signoff sim signoff/adc.toml loop
+--schematic at tt, ss_hot and ff_cold, on a copy of the tree with and without the change, 2026-12-26.
+
+The fast path rose from 66.6 to 99.8 uS per side at tt, and the common-mode crossover from 11.0 to
+15.3 MHz in transfer. The wider sources also carry more current at the same vpf, so the exact path raised
+the tail, and the differential crossover rose with it. The ratio therefore stayed where it was: 0.337,
+0.348 and 0.314 against 0.335, 0.359 and 0.309. The common-mode margin fell from 53.45 to 38.8 deg, a
+miss of the specification's cm_phase_margin row. The change was not kept. A higher ratio needs more gain
+in the fast path at the same operating point, that is more current in the fast pairs and their mirror,
+which is a redesign of the CMFB's currents.

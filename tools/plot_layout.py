@@ -14,6 +14,7 @@ SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (
 
 
 def main(gds=GDS, png=PNG, width=1200):
+    width = int(width)
     if not os.path.exists(gds):
         sys.exit(f"{gds} not found: run make layout first")
     view = lay.LayoutView()
