@@ -113,11 +113,15 @@ proc channel {name y0 entries} {
     return [expr {$y0 + ($i - 1) * $pitch}]
 }
 
-# m2 column from a terminal to its track, with the track's x recorded
+# m2 column from a terminal to its track, or to the nearest shield, with the
+# track's x recorded
 proc column {net x y ch} {
     global track columns spans
     if {![dict exists $track $ch $net]} {error "no track for $net in $ch"}
     set yt [dict get $track $ch $net]
+    if {$net eq "vss"} {
+        foreach ys $::shields($ch) {if {abs($ys - $y) < abs($yt - $y)} {set yt $ys}}
+    }
     rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yt
     set key "$ch $net"
     set near {}
@@ -149,7 +153,8 @@ proc side {row net prefer} {
 # A MOS device: its ring centre, stripe nets from the left, gate nets by
 # finger (one net for all), the gate pads' side and the ring's net. A ring
 # net of "-" draws no ring. The ring is tied on its left side, or on its
-# right side for the right-hand device of a mirrored pair.
+# right side for the right-hand device of a mirrored pair. A net written
+# net:n or net:s goes to the channel on that side.
 proc mos {inst row model w l nf x y gside stripes gates body {right 0}} {
     global stripe pad ring rows tapside
     set guard [expr {$body eq "-" ? 0 : 1}]
@@ -181,7 +186,8 @@ proc mos {inst row model w l nf x y gside stripes gates body {right 0}} {
     }
     if {$guard} {
         lassign [lindex $tapside($inst) $right] xb y1 y2
-        if {[side $row $body $gside] eq "n"} {set yb [expr {$y2 - 0.2}]; set ch $above} else {set yb [expr {$y1 + 0.2}]; set ch $below}
+        lassign [split $body :] body dir
+        if {($dir eq "" ? [side $row $body $gside] : $dir) eq "n"} {set yb [expr {$y2 - 0.2}]; set ch $above} else {set yb [expr {$y1 + 0.2}]; set ch $below}
         centred viali $xb $yb 0.17 0.17
         via1 $xb $yb
         column $body $xb $yb $ch

@@ -27,9 +27,9 @@ set mirror {fold_p fold_n fold_n fold_p vop von von vop sink_p sink_n sink_n sin
 # channels are laid out before its devices.
 
 # OTA NMOS: input pair in one diffusion as dummy, XM1 XM1, XM2 x4, XM1 XM1, dummy
-set top [channel C0 0 {vip vin tail sink_p|sink_n vtc ibn+ibnc+nbias|tail_sink+tail_bias}]
-set y1 [expr {$top + 0.35 + 2.215}]
-set top [channel C1 [expr {$y1 + 2.215 + 0.35}] {fold_p.pair fold_n.pair vop|von fold_p|fold_n}]
+set top [channel C0 0 {vip vin tail sink_p|sink_n vtc ibn+ibnc}]
+set y1 [expr {$top + 0.2 + 2.215}]
+set top [channel C1 [expr {$y1 + 2.215 + 0.2}] {vpf fast dump fold_p.pair fold_n.pair vop|von fold_p|fold_n}]
 set rows(R1) {C0 C1}
 mos XIN R1 nfet_01v8_lvt 3 0.5 10 0 $y1 s \
     {tail tail fold_n.pair tail fold_p.pair tail fold_p.pair tail fold_n.pair tail tail} \
@@ -38,11 +38,14 @@ pair XM4a XM4b R1 nfet_01v8_lvt 3 2 1 -6.235 $y1 s {vss tail} vtc vss
 pair XM3a XM3b R1 nfet_01v8 1 2 1 -10.135 $y1 s {vss tail} ibn vss
 pair XM11 XM12 R1 nfet_01v8 3 1 4 -15.47 $y1 s {sink_p vop sink_p vop sink_p} ibnc vss
 pair XM13 XM14 R1 nfet_01v8 3 2 4 -23.77 $y1 s {vss sink_p vss sink_p vss} ibn vss
-mos XB1 R1 nfet_01v8 1 0.5 1 -30.355 $y1 s {nbias ibn} ibnc vss
-mos XB2 R1 nfet_01v8 2 2 1 -33.505 $y1 s {vss nbias} ibn vss
-mos XB3 R1 nfet_01v8 0.42 8 1 -40.405 $y1 s {vss ibnc} ibnc vss
-mos XT1 R1 nfet_01v8 1 0.5 1 30.355 $y1 s {tail_sink tail_bias} ibnc vss
-mos XT2 R1 nfet_01v8 2 2 1 33.505 $y1 s {tail_sink vss} ibn vss
+
+# fast-path mirror beside the sinks, under the fast-path sources XM7 and XM8
+mos XK1 R1 nfet_01v8 2 1 1 -30.605 $y1 n {vss fast} fast vss
+mos XK2 R1 nfet_01v8 2 1 1 -33.035 $y1 n {vss vpf} fast vss
+mos XK3 R1 nfet_01v8 2 1 1 -35.465 $y1 n {vss vpf} fast vss
+mos XK8 R1 nfet_01v8 2 1 1 30.605 $y1 n {dump vss} dump vss 1
+mos XK4 R1 nfet_01v8 2 1 1 33.035 $y1 n {vpf vss} fast vss 1
+mos XK5 R1 nfet_01v8 2 1 1 35.465 $y1 n {vpf vss} fast vss 1
 
 # The pair's drains meet on tracks of their own, drawn to one span, and
 # climb to the mirrored fold track at -1.3 and 1.3 um. The vin columns run
@@ -75,32 +78,32 @@ dict set spans "C0 vin" $inputs
 dict lappend spans "C0 vin" -3.3 3.3
 
 # OTA PMOS
-set y2 [expr {$top + 0.35 + 2.74}]
-set top [channel C2 [expr {$y2 + 2.74 + 0.35}] {vdd+ibp+ibpc vpf tail_c|tail_d|pbias}]
+set y2 [expr {$top + 0.2 + 2.74}]
+set top [channel C2 [expr {$y2 + 2.74 + 0.2}] {vdd+ibp+ibpc vpf fast dump tail_c|tail_d|pbias}]
 set rows(R2) {C1 C2}
 pair XM9 XM10 R2 pfet_01v8 4 1 12 -8.31 $y2 n \
     {fold_p vop fold_p vop fold_p vop fold_p vop fold_p vop fold_p vop fold_p} ibpc vdd
-pair XM7 XM8 R2 pfet_01v8 2 0.5 6 -20.03 $y2 n {vdd fold_p vdd fold_p vdd fold_p vdd} vpf vdd
+pair XM7 XM8 R2 pfet_01v8 2 0.5 6 -20.03 $y2 s {vdd fold_p vdd fold_p vdd fold_p vdd} vpf vdd
 pair XM5 XM6 R2 pfet_01v8 3 1.5 18 -40.12 $y2 n \
     {vdd fold_p vdd fold_p vdd fold_p vdd fold_p vdd fold_p vdd fold_p vdd fold_p vdd fold_p vdd fold_p vdd} ibp vdd
 
 # CMFB PMOS: fast pairs on their tails, fast-path sources, bias
-set y3 [expr {$top + 0.35 + 2.24}]
-set top [channel C3 [expr {$y3 + 2.24 + 0.35}] {ibp+ibpc vpf mid_p|mid_n mid_c fast dump fsup+vdd+tail_bias}]
+set y3 [expr {$top + 0.2 + 3.74}]
+set top [channel C3 [expr {$y3 + 3.74 + 0.2}] {ibp+ibpc mid_p|mid_n mid_c fsup+vdd+tail_bias}]
 set rows(R3) {C2 C3}
-pair XD9 XD10 R3 pfet_01v8_lvt 3 1.5 2 -2.36 $y3 n {dump tail_c dump} mid_c vdd
-pair XD4 XD7 R3 pfet_01v8_lvt 3 1.5 2 -7.08 $y3 n {fast tail_c fast} mid_p vdd
-pair XD1 XD2 R3 pfet_01v8 3 1.5 3 -12.695 $y3 n {vdd tail_c vdd tail_c} ibp vdd
-mos XK7 R3 pfet_01v8 2 0.5 2 -17.78 $y3 n {vdd vpf vdd} vpf vdd
-mos XK6 R3 pfet_01v8 3 1.5 7 -26.445 $y3 n {vdd vpf vdd vpf vdd vpf vdd vpf} ibp vdd
-mos XB4 R3 pfet_01v8 3 0.5 1 16.915 $y3 n {ibp pbias} ibpc vdd
-mos XB5 R3 pfet_01v8 3 1.5 3 21.135 $y3 n {pbias vdd pbias vdd} ibp vdd
-mos XB6 R3 pfet_01v8 0.42 3 1 27.075 $y3 n {vdd ibpc} ibpc vdd
-mos XF10 R3 pfet_01v8 2 0.15 1 30.55 $y3 s {vdd:n fsup} ibpc vdd
+pair XD9 XD10 R3 pfet_01v8_lvt 6 1.5 1 -1.465 $y3 n {tail_c dump} mid_c vdd
+pair XD4 XD7 R3 pfet_01v8_lvt 6 1.5 1 -4.395 $y3 n {fast tail_c} mid_p vdd
+pair XD1 XD2 R3 pfet_01v8 3 1.5 3 -9.585 $y3 n {vdd tail_c vdd tail_c} ibp vdd
+mos XK7 R3 pfet_01v8 2 0.5 2 -14.67 $y3 s {vdd:n vpf vdd:n} vpf vdd:n
+mos XK6 R3 pfet_01v8 3 1.5 7 -23.335 $y3 n {vdd vpf vdd vpf vdd vpf vdd vpf} ibp vdd
+mos XB4 R3 pfet_01v8 3 0.5 1 13.805 $y3 n {ibp pbias} ibpc vdd
+mos XB5 R3 pfet_01v8 3 1.5 3 18.025 $y3 n {pbias vdd pbias vdd} ibp vdd
+mos XB6 R3 pfet_01v8 0.42 3 1 23.965 $y3 n {vdd ibpc} ibpc vdd
+mos XF10 R3 pfet_01v8 2 0.15 1 27.44 $y3 s {vdd:n fsup} ibpc vdd:n
 
 # exact tails, XT5 and XT6 about XT7 and XT8
-set y4 [expr {$top + 0.35 + 2.74}]
-set top [channel C4 [expr {$y4 + 2.74 + 0.35}] {tail_a tail_b}]
+set y4 [expr {$top + 0.2 + 2.74}]
+set top [channel C4 [expr {$y4 + 2.74 + 0.2}] {tail_a tail_b}]
 set rows(R4) {C3 C4}
 mos XT7 R4 pfet_01v8 4 12 1 -6.715 $y4 s {vdd tail_b} tail_bias vdd
 mos XT8 R4 pfet_01v8 4 12 1 6.715 $y4 s {tail_b vdd} tail_bias vdd 1
@@ -110,8 +113,8 @@ pair XT3 XT4 R4 pfet_01v8 4 12 1 -33.575 $y4 s {vdd tail_bias} tail_bias vdd
 
 
 # DDA pairs, each as dummy XD3 XD5 XD5 XD3 dummy in a well tied to its tail
-set y5 [expr {$top + 0.35 + 3.55}]
-set top [channel C5 [expr {$y5 + 3.55 + 0.35}] {mid_p|mid_n mid_c sense vtc fast dump vpf ibn ibnc fsk_p|fsk_c|fsk_n}]
+set y5 [expr {$top + 0.2 + 3.55}]
+set top [channel C5 [expr {$y5 + 3.55 + 0.2}] {mid_p|mid_n mid_c sense vtc ibn+ibnc+nbias|tail_sink+tail_bias fsk_p|fsk_c|fsk_n}]
 set rows(R5) {C4 C5}
 set xa -34.385
 foreach {name right k stripes gate} {
@@ -141,30 +144,30 @@ foreach {a b} {tail_a tail_b} {
 
 # CMFB NMOS: sinks under the followers XF1 XF3 XF2, the exact-path mirror
 # and the fast-path mirror
-set base [expr {$top + 0.35}]
+set base [expr {$top + 0.2}]
 set y6 [expr {$base + 2.215}]
-set yf [expr {$base + 4.43 + 1.0 + 3.455}]
-set top [channel C6 [expr {$yf + 3.455 + 0.35}] {svop|vcm|svon fol_p|fol_n fol_c fsup mid_p|mid_n mid_c vtc}]
+set yf [expr {$base + 4.43 + 1.0 + 2.955}]
+set top [channel C6 [expr {$yf + 2.955 + 0.2}] {svop|vcm|svon fol_p|fol_n fol_c fsup mid_p|mid_n mid_c vtc}]
 set rows(R6) {C5 C6}
 mos XF9 R6 nfet_01v8 3 2 1 0 $y6 s {vss fsk_c} ibn vss
-pair XF6a XF6b R6 nfet_01v8 0.75 0.5 1 -5.155 $y6 s {fsk_c fol_c:up} ibnc vss
-pair XF4 XF5 R6 nfet_01v8 1.5 0.5 1 -11.375 $y6 s {fsk_p fol_p:up} ibnc vss
-pair XF7 XF8 R6 nfet_01v8 3 2 1 -14.525 $y6 s {vss fsk_p} ibn vss
+pair XF6a XF6b R6 nfet_01v8 0.75 0.5 1 -3.965 $y6 s {fsk_c fol_c:up} ibnc vss
+pair XF4 XF5 R6 nfet_01v8 1.5 0.5 1 -14.945 $y6 s {fsk_p fol_p:up} ibnc vss
+pair XF7 XF8 R6 nfet_01v8 3 2 1 -18.095 $y6 s {vss fsk_p} ibn vss
 set yl [expr {$base + 4.715}]
-mos XL1 R6 nfet_01v8 8 12 2 -30.5 $yl s {vss sense vss} sense vss
-mos XL2 R6 nfet_01v8 8 12 2 30.5 $yl s {vss vtc vss} sense vss
-set yk [expr {$base + 1.715}]
-mos XK1 R6 nfet_01v8 2 1 1 -45.045 $yk s {vss fast} fast vss
-mos XK2 R6 nfet_01v8 2 1 1 -47.475 $yk s {vss vpf} fast vss
-mos XK3 R6 nfet_01v8 2 1 1 -49.905 $yk s {vss vpf} fast vss
-mos XK8 R6 nfet_01v8 2 1 1 45.045 $yk s {dump vss} dump vss
-mos XK4 R6 nfet_01v8 2 1 1 47.475 $yk s {vpf vss} fast vss
-mos XK5 R6 nfet_01v8 2 1 1 49.905 $yk s {vpf vss} fast vss
+mos XL1 R6 nfet_01v8 8 12 2 -33.37 $yl s {vss sense vss} sense vss
+mos XL2 R6 nfet_01v8 8 12 2 33.37 $yl s {vss vtc vss} sense vss 1
+
+# bias of the OTA's NMOS gates and of the exact tails
+mos XB1 R6 nfet_01v8 1 0.5 1 -47.665 [expr {$base + 1.215}] s {nbias ibn} ibnc vss
+mos XB2 R6 nfet_01v8 2 2 1 -50.815 [expr {$base + 1.715}] s {vss nbias} ibn vss
+mos XB3 R6 nfet_01v8 0.42 8 1 -57.715 [expr {$base + 0.925}] s {vss ibnc} ibnc vss
+mos XT1 R6 nfet_01v8 1 0.5 1 47.665 [expr {$base + 1.215}] s {tail_sink tail_bias} ibnc vss
+mos XT2 R6 nfet_01v8 2 2 1 50.815 [expr {$base + 1.715}] s {tail_sink vss} ibn vss
 
 # followers over their cascodes, which reach the centre stripes from below
-set fstripes {fol_p fsup fol_p fsup fol_p fsup fol_p fsup fol_p}
-mos XF3 R6 nfet_03v3_nvt 5 0.9 8 0 $yf n [string map {fol_p fol_c} $fstripes] vcm vss
-pair XF1 XF2 R6 nfet_03v3_nvt 5 0.9 8 -10.98 $yf n $fstripes svop vss
+set fstripes {fol_p fsup fol_p fsup fol_p fsup fol_p fsup fol_p fsup fol_p}
+mos XF3 R6 nfet_03v3_nvt 4 0.9 10 0 $yf n [string map {fol_p fol_c} $fstripes] vcm vss
+pair XF1 XF2 R6 nfet_03v3_nvt 4 0.9 10 -13.36 $yf n $fstripes svop vss
 foreach r $risers {
     lassign $r net x y
     set found 0
@@ -294,15 +297,15 @@ foreach {net xs chans} {
     ibnc {-69.0 69.0} {C0 C5}
     mid_c {0} {C3 C5 C6}
     vtc {-0.8 0.8} {C0 C5 C6}
-    fast {-1.6 1.6} {C3 C5}
-    dump {-2.4 2.4} {C3 C5}
-    vpf {-3.2 3.2} {C2 C3 C5}
+    fast {-1.6 1.6} {C1 C2}
+    dump {-2.4 2.4} {C1 C2}
+    vpf {-3.2 3.2} {C1 C2}
     mid_p {-4.0} {C3 C5 C6}
     mid_n {4.0} {C3 C5 C6}
     ibp {-68.2 68.2} {C2 C3}
     ibpc {-67.4 67.4} {C2 C3}
     fsup {27.5} {C3 C6}
-    tail_bias {26.7} {C0 C3}
+    tail_bias {26.7} {C3 C5}
 } {
     foreach x $xs {trunk $net $x $chans}
 }
@@ -328,6 +331,11 @@ foreach t $channels {
             }
             set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
             set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+            if {$hi - $lo < 0.8} {
+                set mid [expr {($lo + $hi) / 2}]
+                set lo [expr {$mid - 0.4}]
+                set hi [expr {$mid + 0.4}]
+            }
         }
         rect m3 $lo [expr {$y - 0.165}] $hi [expr {$y + 0.165}]
         set base [lindex [split $net .] 0]
