@@ -101,7 +101,7 @@ within 0.1 mV of its value at every crossing.
 Results
 -------
 
-The figures below come from ``make crossings CROSSINGS_JOBS=6`` (``signoff run
+The crossings have not been run on the redrawn core (layout/ota_core.tcl of commit a56bd53 and later), whose loop bench takes the common-mode loop from the extracted core too. The figures below come from ``make crossings CROSSINGS_JOBS=6`` (``signoff run
 signoff/crossings.toml -j 6``) on 2026-12-26, which took 11 minutes. The circuits were those of commit
 cd1e413, with 0.5 pF ladder taps. The ota_core instances of the settle, loop, startup and sampling benches
 are its extracted layout (build/layout/ota_core.gds of that commit), and every other block, including the

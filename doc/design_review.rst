@@ -123,6 +123,82 @@ Cases from the second reading
        early; the phi2 non-overlap gap separates them.
      - Review rows driver_gates and mode_order.
 
+Findings on the drawn core
+--------------------------
+
+A reading of the first drawn core, as a layout designer reads it, and of the plan's later review (N3)
+gave these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - L1
+     - The differential nets did not match: vop 94.6 fF against von 77.6 fF, mid_p 199 against mid_n
+       181 fF, tail_a 130 against tail_b 115 fF. The general channel router ordered the tracks by the x
+       of each net's first terminal and left the top track of three channels unshielded.
+     - costs margin (settling)
+     - The core is redrawn mirror-symmetric. A pair shares one track, p net left and n net right, where
+       the devices allow it, and runs on tracks of equal span where a common-centroid group puts both
+       nets on both halves. Every signal track lies between vss shields.
+     - Wiring rows of signoff/ota_core.toml, at most 2 % for each of the seven pairs, with vop and von
+       counted together with svop and svon.
+   * - L2
+     - The drawing came from a 430-line general row placer and channel router.
+     - costs review
+     - layout/ota_core.tcl places every device and track at an explicit coordinate; layout/draw.tcl keeps
+       only small helpers.
+     - The drawing passes DRC and LVS in signoff/ota_core.toml.
+   * - L3
+     - The core took 46,295 µm², 43 % of it channels, with every device in a ring of its own and
+       dummies in separate rings.
+     - costs area
+     - Rings of equal height share a side, the matched groups share one diffusion or one well ring with
+       their dummies, and the MIM capacitors sit over the divider array.
+     - Project row area, at most 23,000 µm² (ota_core.area_um2).
+   * - L4
+     - The common-mode loop was judged on the schematic halves of the core, without the 132 fF of wiring
+       on vpf, 215 fF on vtc and 228 fF on mid_c.
+     - costs a row (cm_phase_margin)
+     - The follower gates come out as svop and svon. The loop bench breaks the common-mode loop there on
+       the extracted core with a Tian probe, and the tail bench reads the tail devices of the extracted
+       netlist, found by their nets.
+     - The specification's cm_phase_margin and cm_bandwidth rows and the review's fast_gm and tail_spread
+       rows, at every corner on the extracted core. The first complete drawing missed three of them; the
+       fast path was then redrawn (doc/failures.rst).
+   * - L5
+     - The followers stood XF3 XF1 XF2, so their sense centroid lay 12.3 µm from XF3.
+     - costs margin (cm_error)
+     - Followers XF1 XF3 XF2, each above its own cascode and sink.
+     - Project row centroid_followers, at most 0.1 µm.
+   * - L6
+     - The MIM bottom plates, about 8 fF to substrate each, sat on mid_p, mid_n and mid_c.
+     - costs margin
+     - Bottom plates on fol_p, fol_n and fol_c, and on vss for XC4; the schematic names the top plate
+       first.
+     - LVS of signoff/ota_core.toml.
+   * - L7
+     - A wire capacitor appeared between the plates of every MIM beside the device.
+     - tool
+     - A lone 17 × 17 µm MIM extracts with 26.2 fF between its plates, the metal4-over-metal3 value times
+       the top plate's area, so signoff's extraction counts the plates twice. The figures keep it.
+     - A tool comment in signoff/pending.
+   * - N3
+     - Once the common-mode loop is judged on the extracted core, a CMFB fault in the schematic reaches no
+       row; the old layout fault patched a list that the redraw removed; a centroid bench that only
+       prints catches nothing; sense tracks brought out as ports would escape the pair rows.
+     - blocks the sign-off
+     - The CMFB slip is planted in the schematic and the layout script alike; the input-pair fault is
+       rewritten against the new script, and a second fault draws the pair AABB; the centroid rows are
+       bounded at 0.1 µm; the sense ports count with their outputs.
+     - Faults of signoff/adc.toml (cm_phase_margin) and of signoff/ota_core.toml (LVS and
+       centroid_input).
+
 Status
 ------
 

@@ -410,3 +410,33 @@ the tail, and the differential crossover rose with it. The ratio therefore staye
 miss of the specification's cm_phase_margin row. The change was not kept. A higher ratio needs more gain
 in the fast path at the same operating point, that is more current in the fast pairs and their mirror,
 which is a redesign of the CMFB's currents.
+
+Common-mode margin, fast path and tail spread on the extracted core
+-------------------------------------------------------------------
+
+Once the loop and tail benches took the common-mode loop from the drawn core, three review and
+specification rows that held on the schematic halves missed on the first complete drawing (signoff sim
+signoff/adc.toml loop at the four corners and signoff sim signoff/review.toml tail --samples 8,
+2026-12-26):
+
+- cm_phase_margin read 48.1 to 49.2 deg at tt, ss_hot and ff_cold, against 53.5 to 54.4 on the halves.
+  With every wiring capacitor of vpf and of the fast node taken out of a copy of the extracted netlist,
+  the margin at tt read 60.8 deg, so the wiring of the fast path was the cause: 84 fF on vpf and 58 fF
+  on the fast node. The fast-path mirror (XK1 to XK5 and XK8) sat at the ends of the CMFB's NMOS row, and
+  vpf and the fast node ran through three channels on trunks 40 um long.
+- fast_gm read 59.1 uS at ss_hot against 60.
+- tail_spread read 4.52 uA at ss_cold and 4.71 uA at ff_cold against 4.4.
+
+The fast pairs XD4, XD7, XD9 and XD10 had been drawn as two 3 um fingers, where the schematic has one
+6 um finger. A copy drawn with single fingers gave 60.7 uS at ss_hot and a tail spread within 1.8 uA at
+ss_cold and ff_cold, with the common-mode margin unchanged. The fix, the first attempt:
+
+- The fast pairs are drawn in single 6 um fingers.
+- The fast-path mirror moved into the OTA's NMOS row, beside the sinks and under XM7 and XM8, whose
+  gates now face it. vpf, the fast node and the dump node meet on the channel between the two rows and
+  rise to the fast pairs and XK6 and XK7 through one more channel.
+- The bias devices XB1 to XB3, XT1 and XT2 moved into the CMFB's NMOS row in their place.
+
+vpf now carries 57 fF and the fast node 39 fF. Over the four corners cm_phase_margin reads 51.5 to
+55.4 deg, fast_gm 60.7 to 78.6 uS and tail_spread 2.7 to 3.6 uA (the same runs on the redrawn core,
+2026-12-26). The core takes 22,632 um2.

@@ -30,7 +30,7 @@ ROWS = [
     ("adc", "dm_phase_margin", "Differential-loop phase margin", "worst of four switch configurations", "deg",
      "extracted amplifier core"),
     ("adc", "cm_phase_margin", "Common-mode-loop phase margin", "both CMFB paths closed", "deg",
-     "schematic halves of the core"),
+     "extracted amplifier core"),
     ("adc", "cm_error", "Output common-mode error", "1.6 Vpp differential, 8 mismatch samples", "mV",
      "extracted amplifier core"),
     ("adc", "startup", "Start-up", "VDD or EN rising to output common mode within 15 mV", "µs",

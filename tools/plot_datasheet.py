@@ -28,7 +28,7 @@ def save(figure, name):
 def loop_gain(build, corner, note):
     folder = os.path.join(build, "signoff", "adc", "spec", "loop", corner)
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=True)
-    for loop, label in (("dm", "differential, extracted core"), ("cm", "common mode, schematic halves")):
+    for loop, label in (("dm", "differential, extracted core"), ("cm", "common mode, extracted core")):
         frequency, volt = read_probe(os.path.join(folder, f"loop_{loop}_volt.txt"))
         _, current = read_probe(os.path.join(folder, f"loop_{loop}_curr.txt"))
         gain = tian(volt["v_amplify"], volt["i_amplify"], current["v_amplify"], current["i_amplify"])

@@ -14,22 +14,21 @@ CONFIGURATIONS = ["adc", "review", "ota_core"]
 START = "<!-- results table: written by tools/results_table.py -->"
 END = "<!-- end of results table -->"
 SOURCES = ("Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it "
-           "simulates its extracted netlist, with every other block as its schematic; the common-mode "
-           "configurations of the loop bench and the tail bench instantiate the core's two halves, which stay "
-           "schematic. Model figures come from the Python model on block simulations at the row's corner.")
+           "simulates its extracted netlist, with every other block as its schematic. The drawn core's "
+           "centroid rows and its area come from the drawn GDS. Model figures come from the Python model on "
+           "block simulations at the row's corner.")
 
 EXTRACTED = "transistors, extracted core"
 SCHEMATIC = "transistors, schematic"
-HALVES = "transistors, schematic halves of the core"
 
 # source of each bench's figures, and rows that differ from their bench
 BENCH_SOURCES = {"adc_dc": EXTRACTED, "modes": EXTRACTED, "sampling": EXTRACTED, "settle": EXTRACTED,
                  "startup": EXTRACTED, "cm_error": EXTRACTED, "follower": EXTRACTED, "loop": EXTRACTED,
-                 "tail": HALVES, "ron": SCHEMATIC, "comparator": SCHEMATIC, "comparator_offset": SCHEMATIC,
+                 "tail": EXTRACTED, "ron": SCHEMATIC, "comparator": SCHEMATIC, "comparator_offset": SCHEMATIC,
                  "phases": SCHEMATIC, "drivers": SCHEMATIC, "ladder": SCHEMATIC, "model": "model",
                  "logic": "RTL in Icarus", "flow": "routed logic"}
-FIGURE_SOURCES = {"adc_dc.code_error_lsb": "model against transistors", "loop.cm_pm_deg": HALVES,
-                  "loop.cm_over_dm_ugf": HALVES, "loop.fast_gm_us": HALVES}
+FIGURE_SOURCES = {"adc_dc.code_error_lsb": "model against transistors"}
+CORE_SOURCES = {"centroids": "drawn layout", "ota_core": "drawn layout"}
 
 
 def row_names(configuration):
@@ -79,7 +78,7 @@ def pick(values, limit):
 
 def source(configuration, figure):
     if configuration == "ota_core":
-        return "extracted core"
+        return CORE_SOURCES.get(figure.split(".")[0], "extracted core")
     if figure in FIGURE_SOURCES:
         return FIGURE_SOURCES[figure]
     bench = figure.split(".")[0]

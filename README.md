@@ -124,12 +124,37 @@ files (python3 -m model.logic_cases).
 ## Layout
 
 The residue amplifier core (ota_core: OTA, two-path DDA CMFB and followers) is drawn in Magic by
-layout/ota_core.tcl from the kit's device generators, wired by coordinates. The input pair is split into
-halves in a common-centroid row with dummies, the four exact DDA devices and their tails are common
-centroid, and the split resistors are interleaved with dummies. Every device sits in its own guard ring,
-and vss shields run between the routing tracks. The core measures 178 µm by 260 µm, 46,295 µm² (ota_core.area_um2 in
-the CI run of the results table). `make layout` writes build/layout/ota_core.gds, and the picture
-is drawn from it by tools/plot_layout.py.
+layout/ota_core.tcl, which places the kit's generated devices and every track at explicit coordinates.
+layout/draw.tcl holds the small helpers it uses: a rectangle, the three vias, a generated device placed
+at a point with its stripes and gate pads tied to named tracks, a channel of tracks, a trunk and an n-well
+ring. The floorplan is mirror-symmetric about the vertical axis. From the bottom the rows are:
+
+| Row | Devices | Matching |
+|---|---|---|
+| OTA NMOS | input pair, tail sources, cascodes, sinks, fast-path mirror | pair as dummy, XM1 XM1, XM2 ×4, XM1 XM1, dummy in one diffusion |
+| OTA PMOS | cascodes, fast-path sources, PMOS sources | mirrored |
+| CMFB PMOS | fast pairs on their tails, XK6, XK7, bias | mirrored, fast pairs in the schematic's single fingers |
+| exact tails | XT3 XT5 XT7 XT8 XT6 XT4 | common centroid |
+| DDA pairs | dummy, XD3, XD5, XD5, XD3, dummy in a well tied to tail_a, and its mirror on tail_b | common centroid in each well |
+| CMFB NMOS | sinks, followers XF1 XF3 XF2 above them, exact-path mirror, bias | followers on centred sinks |
+| divider array | XR1 to XR6 as U pairs, XR1 and XR2 (XR3 and XR4) interleaved ABBA on each half, XR5 and XR6 in the middle, a dummy U at each end | each divider's midpoint stays between its own segments |
+
+The MIM capacitors sit over the divider array with their bottom plates on the low-impedance side (the
+followers' outputs, and vss for XC4). Between the rows run channels of metal3 tracks at a 0.63 µm pitch,
+each signal track between vss shields, with metal2 columns down to the devices and metal4 trunks between
+channels. A differential pair shares one track, its p net on the left half and its n net on the right,
+where the devices allow it; where a common-centroid group puts both nets on both halves, they run on
+tracks of equal span. The follower gates come out as the ports svop and svon, which the channel ties to
+vop and von.
+
+The core measures 146.3 µm by 154.7 µm, 22,632 µm² (ota_core.area_um2 in the CI run of the results
+table), against 46,295 µm² before the redraw. `make layout` writes build/layout/ota_core.gds in about 4 s,
+and the picture is drawn from it by tools/plot_layout.py. signoff/ota_core.toml judges the drawn core on
+its own: DRC in Magic and KLayout, LVS, the settling row on the extracted netlist, the wiring capacitance
+of every differential pair (vop and von with their sense ports) within 2 %, the centroids of the input
+pair, the DDA pairs, the exact tails and the followers within 0.1 µm, and the area within 23,000 µm².
+Its two layout faults draw the input pair half of XM2 (LVS refuses it) and as XM1 XM1 XM2 XM2 (the
+centroid row catches it).
 
 ![ota_core layout](doc/ota_core_layout.png)
 
@@ -186,7 +211,8 @@ against the locked rows in signoff/adc.limits.toml. Its last line is the verdict
 is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its
 reason. The same command judges signoff/review.toml, which holds the project's own rows for the cases of
 the design review (doc/design_review.rst), and signoff/ota_core.toml, the drawn core on its own (DRC,
-LVS and the settling row on the extracted netlist, against signoff/ota_core.limits.toml).
+LVS, the settling row on the extracted netlist against signoff/ota_core.limits.toml, and the project's
+wiring, centroid and area rows).
 
 ## Run time
 
