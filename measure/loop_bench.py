@@ -6,7 +6,7 @@ import sys
 from measure import loop
 from measure.deck import ROOT, signoff_paths
 from measure.fit import MeasureError
-from measure.netlist import flatten, listed, mosfets, total
+from measure.netlist import found_in, listed, total
 from measure.probed import run
 
 DECK = os.path.join(ROOT, "benches", "loop.sp")
@@ -16,22 +16,15 @@ OUTPUTS = ["loop_dm_volt.txt", "loop_dm_curr.txt", "loop_cm_volt.txt", "loop_cm_
 INSTANCE = "xa_ca"
 
 # XM7 and XM8 of the OTA half
-FAST_SOURCES = {"FAST_GM_P": "xamp_fold_p", "FAST_GM_N": "xamp_fold_n"}
+FAST_SOURCES = {
+    "FAST_GM_P": ("sky130_fd_pr__pfet_01v8", "vpf", ("xamp_fold_p", "vdd")),
+    "FAST_GM_N": ("sky130_fd_pr__pfet_01v8", "vpf", ("xamp_fold_n", "vdd")),
+}
 
 
 def fast_sources(netlist):
     """{placeholder: devices} of the fast PMOS sources in the core of the netlist."""
-    try:
-        text = open(netlist).read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {netlist}: {error}")
-    devices = flatten(text, "ota_core")
-    found = {}
-    for word, fold in FAST_SOURCES.items():
-        found[word] = mosfets(devices, "sky130_fd_pr__pfet_01v8", gate="vpf", channel=(fold, "vdd"))
-        if not found[word]:
-            raise MeasureError(f"ota_core has no pfet_01v8 from {fold} to vdd with its gate on vpf")
-    return found
+    return found_in(netlist, FAST_SOURCES)
 
 
 def main():

@@ -125,3 +125,18 @@ def total(instance, devices, quantity):
     if not devices:
         raise MeasureError(f"no device to sum {quantity} over")
     return "(" + " + ".join(probe(instance, device, quantity) for device in devices) + ")"
+
+
+def found_in(path, wanted, cell="ota_core"):
+    """{placeholder: devices} of each (model, gate, channel) of wanted, in the cell of a netlist file."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    devices = flatten(text, cell)
+    found = {}
+    for word, (model, gate, channel) in wanted.items():
+        found[word] = mosfets(devices, model, gate=gate, channel=channel)
+        if not found[word]:
+            raise MeasureError(f"{cell} has no {model} from {channel[0]} to {channel[1]} with its gate on {gate}")
+    return found

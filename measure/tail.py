@@ -6,7 +6,7 @@ import sys
 
 from measure.deck import ROOT, signoff_paths
 from measure.fit import MeasureError
-from measure.netlist import flatten, listed, mosfets, total
+from measure.netlist import found_in, listed, total
 from measure.probed import printed, run
 
 DECK = os.path.join(ROOT, "benches", "tail.sp")
@@ -14,25 +14,15 @@ INSTANCE = "xdut"
 
 # controlled tail XM4 and fixed tail XM3 of the OTA half
 TAIL_DEVICES = {
-    "TAIL_ID": ("sky130_fd_pr__nfet_01v8_lvt", "vtc"),
-    "FIXED_ID": ("sky130_fd_pr__nfet_01v8", "ibn"),
+    "TAIL_ID": ("sky130_fd_pr__nfet_01v8_lvt", "vtc", ("xamp_tail", "vss")),
+    "FIXED_ID": ("sky130_fd_pr__nfet_01v8", "ibn", ("xamp_tail", "vss")),
 }
 FIGURES = ["tail_ua", "fixed_ua", "cm_mv"]
 
 
 def tail_devices(netlist):
     """{placeholder: devices} of the two tail devices in the core of the netlist."""
-    try:
-        text = open(netlist).read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {netlist}: {error}")
-    devices = flatten(text, "ota_core")
-    found = {}
-    for word, (model, gate) in TAIL_DEVICES.items():
-        found[word] = mosfets(devices, model, gate=gate, channel=("xamp_tail", "vss"))
-        if not found[word]:
-            raise MeasureError(f"ota_core has no {model} from xamp_tail to vss with its gate on {gate}")
-    return found
+    return found_in(netlist, TAIL_DEVICES)
 
 
 def main():
