@@ -440,3 +440,22 @@ ss_cold and ff_cold, with the common-mode margin unchanged. The fix, the first a
 vpf now carries 57 fF and the fast node 39 fF. Over the four corners cm_phase_margin reads 51.5 to
 55.4 deg, fast_gm 60.7 to 78.6 uS and tail_spread 2.7 to 3.6 uA (the same runs on the redrawn core,
 2026-12-26). The core takes 22,632 um2.
+
+Calibration step error on the redrawn core
+------------------------------------------
+
+The review row cal_dac_step (the two r1 of a calibration pair against VREFP − VREFN, at most 0.5 mV) read
+0.530 mV at ff_cold in the CI run of commit 0a48e99, where the earlier drawing of the core had given
+0.450 mV. The other corners read 0.33 to 0.45 mV. The error is the size of the closed-loop gain error on
+a 0.8 V step, so the OTA's output resistance was suspected, and the fingering of its output devices was
+varied on copies of the tree (signoff sim signoff/review.toml modes --corner ff_cold, 2026-12-26):
+
+- The sinks XM13 and XM14 in six 2 um fingers, as in the schematic, instead of four 3 um fingers:
+  0.505 mV.
+- The PMOS cascodes XM9 and XM10 in eight 6 um fingers instead of twelve 4 um fingers: 0.541 mV, and
+  0.542 mV together with the sinks in 2 um fingers.
+- The sinks in 2 um fingers and the cascodes in sixteen 3 um fingers: 0.623 mV.
+
+The figure does not follow the fingering in one direction, and none of the three meets the row, so the
+drawing was kept and the row is listed in signoff/pending with these figures. The earlier notes on the
+ladder taps found the same figure not monotonic in the tap capacitance either.
