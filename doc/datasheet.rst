@@ -6,7 +6,7 @@ receiver's baseband, on SKY130 at 1.8 V. It converts a ±0.8 V differential inpu
 differential 1.5-bit switched-capacitor stage that is used eleven times per conversion, and it calibrates
 its interstage gain in the digital domain every time it leaves reset. Supply power is 167 µW at the
 typical corner, from the transistor-level simulation of the whole converter with the extracted amplifier
-core (CI run of commit cd1e413).
+core (CI run of commit ff6c134).
 
 Pins
 ----
@@ -84,7 +84,7 @@ Reset and calibration
 The logic is reset at once whenever RST_N or EN is low, and the release of the later pin passes through a
 two-flop synchroniser on CLK. After the release the converter idles for 32 clocks while the amplifier and
 the references settle (the amplifier's start-up takes at most 3.1 µs, at ss_hot on the extracted core
-in the CI run of commit cd1e413). It then runs 16 calibration
+in the CI run of commit ff6c134). It then runs 16 calibration
 pairs of two 16-clock frames each. Both frames of a pair sample the same ladder taps, one frame with d1
 forced to 0 and the other with d1 forced to +1, and the difference of their backend decisions gives one
 estimate of the radix. The logic averages the 16 pairs, divides during the first conversion frame and
@@ -119,7 +119,7 @@ Electrical characteristics
 
 .. electrical table: written by tools/datasheet_table.py
 
-From .ci/run on a fresh clone of commit cd1e413 on 2026-12-26. Typ is the tt value, or the mean of the samples where a row has one corner.
+From .ci/run on a fresh clone of commit ff6c134 on 2026-12-26. Typ is the tt value, or the mean of the samples where a row has one corner.
 
 .. list-table::
    :header-rows: 1
@@ -142,16 +142,16 @@ From .ci/run on a fresh clone of commit cd1e413 on 2026-12-26. Typ is the tt val
      - transistors: schematic blocks, extracted amplifier core
    * - DC linearity
      - eight inputs over ±0.72 V, largest distance from the best-fit line
+     - 0.31
      - 0.393
-     - 0.488
-     - 0.488
+     - 0.417
      - LSB
      - tt, ss_cold, ss_hot, ff_cold
      - transistors: schematic blocks, extracted amplifier core
    * - Model against transistors
      - largest code difference, same eight inputs
      - 0
-     - 1
+     - 0
      - 1
      - LSB
      - tt, ss_cold, ss_hot, ff_cold
@@ -159,8 +159,8 @@ From .ci/run on a fresh clone of commit cd1e413 on 2026-12-26. Typ is the tt val
    * - SNDR
      - −1 dBFS at 50 kHz, 16-pair calibration, 8 mismatch samples
      - 59.1
-     - 59.4
-     - 59.5
+     - 59.3
+     - 59.6
      - dB
      - ss_hot
      - model on block simulations
@@ -174,49 +174,49 @@ From .ci/run on a fresh clone of commit cd1e413 on 2026-12-26. Typ is the tt val
      - model on block simulations
    * - INL
      - largest absolute, 8 mismatch samples
-     - 0.222
-     - 0.399
-     - 0.504
+     - 0.241
+     - 0.401
+     - 0.566
      - LSB
      - ss_hot
      - model on block simulations
    * - Residue settling error
      - 0.8 V step, 160 ns
-     - 0.0513
-     - 0.0538
-     - 0.321
+     - 0.0005
+     - 0.0111
+     - 0.254
      - mV
      - tt, ss_cold, ss_hot, ff_cold
      - extracted amplifier core
    * - Differential-loop phase margin
      - worst of four switch configurations
-     - 72.4
      - 74.6
-     - 81.6
+     - 76.8
+     - 84.5
      - deg
      - tt, ss_cold, ss_hot, ff_cold
      - extracted amplifier core
    * - Common-mode-loop phase margin
      - both CMFB paths closed
-     - 53.5
-     - 53.5
-     - 57.3
+     - 51.5
+     - 51.5
+     - 55.4
      - deg
      - tt, ss_cold, ss_hot, ff_cold
-     - schematic halves of the core
+     - extracted amplifier core
    * - Output common-mode error
      - 1.6 Vpp differential, 8 mismatch samples
-     - 1.18
-     - 4.12
-     - 11.5
+     - 0.373
+     - 3.03
+     - 10.3
      - mV
      - tt, ss_cold, ss_hot, ff_cold
      - extracted amplifier core
    * - Start-up
      - VDD or EN rising to output common mode within 15 mV
-     - 2.33
-     - 2.66
-     - 3.1
+     - 2.3
+     - 2.64
+     - 3.09
      - µs
      - tt, ss_cold, ss_hot, ff_cold
      - extracted amplifier core
@@ -242,7 +242,7 @@ From .ci/run on a fresh clone of commit cd1e413 on 2026-12-26. Typ is the tt val
 Curves
 ------
 
-The curves are drawn by tools/plot_datasheet.py from the build folder of the CI run of commit cd1e413
+The curves are drawn by tools/plot_datasheet.py from the build folder of the CI run of commit ff6c134
 (.ci/run on a fresh clone, 2026-12-26), which each curve's title names.
 
 .. figure:: datasheet_spectrum.png
@@ -257,8 +257,8 @@ The curves are drawn by tools/plot_datasheet.py from the build folder of the CI 
 
 .. figure:: datasheet_loop_gain.png
 
-   Loop gain of the residue amplifier in the amplify configuration at ss_hot, differential loop on the
-   extracted core and common-mode loop on the core's schematic halves.
+   Loop gain of the residue amplifier in the amplify configuration at ss_hot, both loops on the extracted
+   core.
 
 .. figure:: datasheet_settling.png
 
@@ -267,15 +267,15 @@ The curves are drawn by tools/plot_datasheet.py from the build folder of the CI 
 
 .. figure:: ota_core_layout.png
 
-   The drawn residue amplifier core, 178 µm by 260 µm.
+   The drawn residue amplifier core, 146.3 µm by 154.7 µm.
 
 Implementation
 --------------
 
 The residue amplifier core (folded-cascode OTA, two-path DDA common-mode feedback and source followers) is
-drawn in Magic from the kit's device generators, 178 µm by 260 µm. The other analog blocks are
+drawn in Magic from the kit's device generators, 146.3 µm by 154.7 µm. The other analog blocks are
 transistor-level schematics with estimated wire loads. The control logic goes through the stock OpenROAD
 flow on sky130hd to a routed layout of 32,779 µm² in 4,425 standard cells, with no route violation and
 positive setup and hold slack at the slow and fast corners with a 5 % derate (the flow's bench in the CI
-run of commit cd1e413). A second channel, which will share the bias and the references, is not part of
+run of commit ff6c134). A second channel, which will share the bias and the references, is not part of
 this release.

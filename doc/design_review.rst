@@ -202,15 +202,17 @@ gave these cases.
 Status
 ------
 
-In the CI run of the README's results table (commit 8dc22ac) every row of the review configuration is
-met, and review ends SIGNOFF PASS. late_input_sample (R4) reads 0.077 LSB at ff_cold against 0.1 LSB on
-the extracted core, since the drawn input pair's two tracks are as long as each other (doc/failures.rst).
-The R3 figures come from the channel bench at every corner: the clock-0 transfer is within 0.33 mV of
-the sampled input, the two r1 of the calibration pair differ from VREFP − VREFN by at most 0.45 mV
-(ff_cold, with the 0.5 pF ladder taps that balance the comparators' kickback), and
-the first switch closes at least 2.8 ns after phi1 falls. The R2 rows hold the fast path at 60.9 µS or
-more per side and the controlled tail's spread within 4.1 µA (one sigma over eight samples) at every
-corner.
+In the CI run of the README's results table every row of the review configuration but one is met, and
+review ends SIGNOFF OPEN with cal_dac_step (R3) listed in signoff/pending. On the redrawn core it reads
+0.530 mV at ff_cold against 0.5 mV, where the earlier drawing gave 0.450 mV, and three recorded attempts
+on the fingering of the OTA's output devices did not bring it under the bound (doc/failures.rst).
+late_input_sample (R4) reads 0.012 LSB against 0.1 LSB on the extracted core, since vip and vin now
+differ by 0.6 % in wiring capacitance. The other R3 figures come from the channel bench at every corner:
+the clock-0 transfer is within 0.24 mV of the sampled input, and the first switch closes at least
+2.86 ns after phi1 falls. The R2 rows, now on the extracted core, hold the fast path at 60.7 µS or more
+per side and the controlled tail's spread within 3.6 µA (one sigma over eight samples) at every corner.
+The drawn-core findings L1 to L7 and N3 are met by the rows named in their table, and signoff/ota_core.toml
+ends SIGNOFF PASS.
 
 R5 and R6 are met by the tests named in the table (make logic-test and make pytest, 2026-12-26). R7 is
 not met: make calibration-noise on two ss_hot samples (2026-12-26, model on block simulations) spread the

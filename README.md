@@ -28,46 +28,46 @@ table over the corners and the main curves.
 
 <!-- results table: written by tools/results_table.py -->
 
-From .ci/run on a fresh clone of commit 8dc22ac on 2026-12-26 (wall time 1528 s). Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic; the common-mode configurations of the loop bench and the tail bench instantiate the core's two halves, which stay schematic. Model figures come from the Python model on block simulations at the row's corner.
+From the final .ci/run on a fresh clone of commit ff6c134 on 2026-12-26 (wall time 4111 s). Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic. The drawn core's centroid rows and its area come from the drawn GDS. Model figures come from the Python model on block simulations at the row's corner.
 
 | Configuration | Row | Limit | At tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
-| adc | power | at most 300 uW | 166.9 | 166.95 | tt | met | transistors, extracted core |
-| adc | dc_fit_tt | at most 3 LSB | 0.4881 | 0.4881 | tt | met | transistors, extracted core |
-| adc | dc_fit | at most 3 LSB | 0.4881 | 0.4881 | tt | met | transistors, extracted core |
-| adc | settling | at most 0.78 mV | 0.0538 | 0.3205 | ss_hot | met | transistors, extracted core |
-| adc | dm_phase_margin | at least 60 deg | 74.57 | 72.41 | ff_cold | met | transistors, extracted core |
-| adc | cm_phase_margin | at least 50 deg | 53.45 | 53.45 | tt | met | transistors, schematic halves of the core |
-| adc | cm_bandwidth | at least 1 | 0.3754 | 0.3522 | ff_cold | missed (stretch) | transistors, schematic halves of the core |
-| adc | cm_error | at most 15 mV | 9.613 | 11.45 | ff_cold sample 3 | met | transistors, extracted core |
-| adc | startup | at most 10 us | 2.659 | 3.1035 | ss_hot | met | transistors, extracted core |
-| adc | model_sndr | at least 56 dB | not run | 59.131 | ss_hot sample 8 | met | model |
-| adc | model_sndr_stretch | at least 59 dB | not run | 59.131 | ss_hot sample 8 | met (stretch) | model |
-| adc | model_dnl | at most 0.5 LSB | not run | 0.28145 | ss_hot sample 7 | met | model |
-| adc | model_inl | at most 1 LSB | not run | 0.50439 | ss_hot sample 1 | met | model |
-| adc | model_agreement | at most 1 LSB | 1 | 1 | tt | met | model against transistors |
+| adc | power | at most 300 uW | 167.1 | 167.08 | tt | met | transistors, extracted core |
+| adc | dc_fit_tt | at most 3 LSB | 0.3929 | 0.39286 | tt | met | transistors, extracted core |
+| adc | dc_fit | at most 3 LSB | 0.3929 | 0.41667 | ss_cold | met | transistors, extracted core |
+| adc | settling | at most 0.78 mV | 0.0111 | 0.2536 | ss_cold | met | transistors, extracted core |
+| adc | dm_phase_margin | at least 60 deg | 76.83 | 74.59 | ff_cold | met | transistors, extracted core |
+| adc | cm_phase_margin | at least 50 deg | 51.5 | 51.5 | tt | met | transistors, extracted core |
+| adc | cm_bandwidth | at least 1 | 0.3141 | 0.3101 | ff_cold | missed (stretch) | transistors, extracted core |
+| adc | cm_error | at most 15 mV | 8.651 | 10.312 | ff_cold sample 2 | met | transistors, extracted core |
+| adc | startup | at most 10 us | 2.637 | 3.0858 | ss_hot | met | transistors, extracted core |
+| adc | model_sndr | at least 56 dB | not run | 59.062 | ss_hot sample 2 | met | model |
+| adc | model_sndr_stretch | at least 59 dB | not run | 59.062 | ss_hot sample 2 | met (stretch) | model |
+| adc | model_dnl | at most 0.5 LSB | not run | 0.28148 | ss_hot sample 7 | met | model |
+| adc | model_inl | at most 1 LSB | not run | 0.56646 | ss_hot sample 2 | met | model |
+| adc | model_agreement | at most 1 LSB | 0 | 1 | ss_cold | met | model against transistors |
 | adc | logic_bench | at most 0 | 0 | 0 | tt | met | RTL in Icarus |
 | adc | logic_reset | at most 0 | 0 | 0 | tt | met | RTL in Icarus |
 | adc | logic_setup_slack | at least 0 ns | 20.61 | 20.612 | tt | met | routed logic |
 | adc | logic_hold_slack | at least 0 ns | 0.1286 | 0.1286 | tt | met | routed logic |
 | adc | logic_route | at most 0 | 0 | 0 | tt | met | routed logic |
-| review | follower_slope | at most 3 % | 0.9563 | 1.1212 | ff_cold | met | transistors, extracted core |
-| review | dda_headroom | at least 0.25 V | 0.6101 | 0.40331 | ss_cold | met | transistors, extracted core |
+| review | follower_slope | at most 3 % | 0.9553 | 1.1166 | ff_cold | met | transistors, extracted core |
+| review | dda_headroom | at least 0.25 V | 0.6103 | 0.40413 | ss_cold | met | transistors, extracted core |
 | review | cm_inject | at most 1.5 mV | 0.1751 | 0.219 | ss_hot | met | transistors, extracted core |
-| review | cm_skew | at most 1 mV | 0.1646 | 0.20702 | ss_hot | met | transistors, extracted core |
-| review | fast_gm | at least 60 uS | 66.59 | 60.86 | ss_hot | met | transistors, schematic halves of the core |
-| review | tail_spread | at most 4.4 uA | 3.497 | 4.0306 | ff_cold, sigma of 8 samples | met | transistors, schematic halves of the core |
-| review | clock0_transfer | at most 1 mV | 0.2147 | 0.32233 | ff_cold | met | transistors, extracted core |
-| review | cal_dac_step | at most 0.5 mV | 0.2955 | 0.44974 | ff_cold | met | transistors, extracted core |
-| review | mode_order | at least 0 ns | 4.026 | 2.8631 | ff_cold | met | transistors, extracted core |
+| review | cm_skew | at most 1 mV | 0.165 | 0.20716 | ss_hot | met | transistors, extracted core |
+| review | fast_gm | at least 60 uS | 66.97 | 60.72 | ss_hot | met | transistors, extracted core |
+| review | tail_spread | at most 4.4 uA | 3.056 | 3.5725 | ff_cold, sigma of 8 samples | met | transistors, extracted core |
+| review | clock0_transfer | at most 1 mV | 0.1939 | 0.23735 | ss_hot | met | transistors, extracted core |
+| review | cal_dac_step | at most 0.5 mV | 0.4174 | 0.53035 | ff_cold | missed | transistors, extracted core |
+| review | mode_order | at least 0 ns | 4.025 | 2.8609 | ff_cold | met | transistors, extracted core |
 | review | ron_transmission_gate | at most 5 kOhm | 1.894 | 3.8598 | ss_cold | met | transistors, schematic |
 | review | ron_summing_node | at most 5 kOhm | 1.574 | 4.5952 | ss_cold | met | transistors, schematic |
 | review | ron_vcm | at most 5 kOhm | 1.574 | 4.5952 | ss_cold | met | transistors, schematic |
 | review | ron_vrefp | at most 5 kOhm | 1.741 | 2.1346 | ss_hot | met | transistors, schematic |
 | review | ron_vrefn | at most 5 kOhm | 0.818 | 1.3319 | ss_hot | met | transistors, schematic |
-| review | late_input_sample | at most 0.1 LSB | 0.03998 | 0.077037 | ff_cold | met | transistors, extracted core |
-| review | reset_settled | at most 0.2 mV | not run | 0.020713 | ss_hot sample 1 | met | transistors, extracted core |
-| review | reset_settled_corners | at most 0.2 mV | 0.001776 | 0.0017756 | tt | met | transistors, extracted core |
+| review | late_input_sample | at most 0.1 LSB | 0.00969 | 0.012397 | ss_cold | met | transistors, extracted core |
+| review | reset_settled | at most 0.2 mV | not run | 0.008066 | ss_hot sample 7 | met | transistors, extracted core |
+| review | reset_settled_corners | at most 0.2 mV | 6.734e-05 | 9.4411e-05 | ss_hot | met | transistors, extracted core |
 | review | comparator_latches | at most 0 | 0 | 0 | tt | met | transistors, schematic |
 | review | driver_gates | at most 0 | 0 | 0 | tt | met | transistors, schematic |
 | review | gap_12 | at least 1 ns | 3.958 | 2.7935 | ff_cold | met | transistors, schematic |
@@ -78,7 +78,20 @@ From .ci/run on a fresh clone of commit 8dc22ac on 2026-12-26 (wall time 1528 s)
 | review | offset_up_plus | at least -60, at most 60 mV | -53.9 | -53.902 | tt, 3sigma of 8 samples | met | transistors, schematic |
 | review | offset_up_minus | at least -60, at most 60 mV | 50.76 | 50.765 | tt, 3sigma of 8 samples | met | transistors, schematic |
 | review | offset_worst | at most 60 mV | 33.79 | 33.789 | tt sample 3 | met | transistors, schematic |
-| ota_core | settling | at most 0.78 mV | 0.0538 | 0.3205 | ss_hot | met | extracted core |
+| ota_core | settling | at most 0.78 mV | 0.0111 | 0.2536 | ss_cold | met | extracted core |
+| ota_core | wiring_input | at most 2 % | 0.6311 | 0.63108 | tt | met | extracted core |
+| ota_core | wiring_fold | at most 2 % | 1.242 | 1.2423 | tt | met | extracted core |
+| ota_core | wiring_output | at most 2 % | 0.1597 | 0.15973 | tt | met | extracted core |
+| ota_core | wiring_follower | at most 2 % | 0.1017 | 0.10168 | tt | met | extracted core |
+| ota_core | wiring_divider | at most 2 % | 0.03615 | 0.036153 | tt | met | extracted core |
+| ota_core | wiring_dda_tail | at most 2 % | 1.088 | 1.0876 | tt | met | extracted core |
+| ota_core | wiring_follower_sink | at most 2 % | 0 | 0 | tt | met | extracted core |
+| ota_core | centroid_input | at most 0.1 um | 0 | 0 | tt | met | drawn layout |
+| ota_core | centroid_dda_a | at most 0.1 um | 0 | 0 | tt | met | drawn layout |
+| ota_core | centroid_dda_b | at most 0.1 um | 0 | 0 | tt | met | drawn layout |
+| ota_core | centroid_tails | at most 0.1 um | 0 | 0 | tt | met | drawn layout |
+| ota_core | centroid_followers | at most 0.1 um | 0 | 0 | tt | met | drawn layout |
+| ota_core | area | at most 23000 um2 | not run | 22632 | the bounding box of ota_core | met | drawn layout |
 
 <!-- end of results table -->
 
@@ -198,7 +211,7 @@ cells, of which 969 are tap cells (fill cells not counted), on a die 276 µm squ
 `.ci/run` installs what these need (Python packages from requirements.txt, make and a C++ compiler if
 missing) and calls `make test`; the flow runs there as the bench "flow" of signoff/adc.toml. Other targets
 and scripts are not part of CI: `make flow` and `make calibration-noise` above, `make layout` draws the
-core alone (about 2 s), `make crossings` runs each block's shortest bench at the seven crossings of the
+core alone (about 4 s), `make crossings` runs each block's shortest bench at the seven crossings of the
 corners (about 20 minutes on two cores, results in doc/crossings.rst), `tools/deck_cpu.sh` runs the
 converter bench of an earlier commit beside the current one and prints both CPU times (the current one
 includes the model's block simulations), and `tools/datasheet_table.py` and `tools/plot_datasheet.py`
@@ -223,25 +236,28 @@ at the same corner (about 40 s on one more core), then prints the deck's figures
 the same eight inputs. The mode figures of the design review's R3 come from a 12-clock channel bench
 (benches/modes.sp) that drives the mode levels with the logic's timing, so the review no longer runs the
 converter again. The model bench runs about 40 s of block simulations for each of its eight ss_hot samples,
-and the logic flow's bench takes about 6 minutes on two threads; its time-out is 25 minutes, three times the
-slowest run measured (397 s, `signoff sim signoff/adc.toml flow --corner tt` on 2026-12-26).
+and the logic flow's bench takes 6 to 12 minutes on two threads.
 
-The deck's CPU time is not halved. `tools/deck_cpu.sh` ran the deck of commit 8d23c3f and the deck of
-commit 610130f side by side at tt on 2026-12-25: 374 s and 492 s of CPU, 50,653 and 51,524 accepted time
-points (about 390 and 397 a clock). The later deck is slower because the drawn core brings its wiring
-capacitance and the comparator pairs are twice as wide. In the CI run of the results table the converter
-runs took 561 s at tt, 595 s at ss_cold, 562 s at ss_hot and 791 s at ff_cold, with 51,614 to 53,398
-accepted and 19,112 to 20,220 rejected time points and 296,523 to 421,085 Newton iterations (ngspice's
-rusage, printed by .ci/run). The time goes into the first 10 ns after each clock edge, where the phase
-generator, the drivers and the comparators switch, and three quarters of it into device evaluation.
-While the logic's code models are present ngspice holds trtol at 1. Every setting tried that would have
-halved the time (xtrtol 7 with or without a charge tolerance of 1 fC, xtrtol 3, longer maximum steps,
-Gear integration, capacitance on the latches' storage nodes) moved codes or the supply power, so the deck
-keeps trtol at 1 (doc/failures.rst). The converter bench's time-out is 60 minutes, three times the
-slowest run measured (977 s at ff_cold in a full `make test` of 2026-12-25 with the crossings running
-beside it). The whole of that CI run took 1528 s on 8 cores: the specification's configuration took
-1178 s for its rows and 333 s for its three faults, and the stock flow 360 s within it. The runs of
-commits cd1e413 and 85d3211 before it gave the same figures in 1440 s and 1511 s.
+The final CI run of the results table took 4111 s on 8 cores, against 1528 s for commit 8dc22ac in an
+earlier session. The machine was slower that day, not the deck. The flow's bench, whose logic has not
+changed, took 718 s against 346 to 397 s before. The converter runs took 1980 s at tt, 2153 s at ss_cold,
+2041 s at ss_hot and 2706 s at ff_cold, with 51,534 to 53,651 accepted and 19,249 to 20,209 rejected time
+points and 296,036 to 427,128 Newton iterations (ngspice's rusage, printed by .ci/run), the same counts as
+before. `tools/deck_cpu.sh 7e2cd29` ran the deck of commit 7e2cd29, with the earlier drawing of the core,
+and the current deck side by side at tt on 2026-12-26, beside the CI run: 1709 s and 1733 s of CPU, at
+51,614 and 51,534 time points. So the redrawn core costs the deck no time, and CI did not finish within
+30 minutes on this machine.
+
+The deck's CPU time is not halved against commit 8d23c3f either. The time goes into the first 10 ns after
+each clock edge, where the phase generator, the drivers and the comparators switch, and three quarters of
+it into device evaluation. While the logic's code models are present ngspice holds trtol at 1. Every
+setting tried that would have halved the time (xtrtol 7 with or without a charge tolerance of 1 fC,
+xtrtol 3, longer maximum steps, Gear integration, capacitance on the latches' storage nodes) moved codes
+or the supply power, so the deck keeps trtol at 1 (doc/failures.rst).
+
+Time-outs are three times the slowest run measured in that CI run: 140 minutes for the converter bench
+(2706 s at ff_cold), 40 minutes for the flow (718 s) and for the sampling bench (741 s), and signoff's
+30 minutes for the rest, whose slowest run took 293 s.
 
 ## Documents
 
