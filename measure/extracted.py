@@ -5,6 +5,7 @@ import os
 import re
 
 from measure.fit import MeasureError
+from measure.netlist import logical_lines
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
@@ -33,26 +34,11 @@ def number(word):
     return float(match[1]) * SUFFIXES.get(match[2], 1)
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.split("\n"):
-        line = raw.strip()
-        if line.startswith("+"):
-            if not lines:
-                raise MeasureError(f"a continuation line opens the netlist: {raw!r}")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def read(text, cell):
     """The subcircuit cell of text, in lower case; any line that this reader does not know is an error."""
     found, inside = None, False
     for line in logical_lines(text):
-        words = line.lower().split()
-        if not words or words[0].startswith("*"):
-            continue
+        words = line.split()
         first = words[0]
         if first == ".subckt":
             if inside or len(words) < 2:

@@ -1,10 +1,10 @@
 """Wiring capacitance of the amplifier core's differential nets, side against side."""
 
-import re
 import sys
 
 from measure import extracted
 from measure.fit import MeasureError
+from measure.netlist import whole
 
 CELL = "ota_core"
 
@@ -20,17 +20,12 @@ PAIRS = {
 }
 
 
-def whole_net(node):
-    """A resistance extraction names a net's other pieces NET__N."""
-    return re.sub(r"__\d+$", "", node)
-
-
 def net_capacitance(capacitors, pieces):
     """Farads of every capacitor that touches the pieces, less those between two of them."""
     pieces = set(pieces)
     total, touched = 0.0, set()
     for first, second, farads in capacitors:
-        ends = {whole_net(first), whole_net(second)}
+        ends = {whole(first), whole(second)}
         inside = ends & pieces
         touched |= inside
         if inside and not ends <= pieces:
