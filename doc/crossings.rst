@@ -101,12 +101,15 @@ within 0.1 mV of its value at every crossing.
 Results
 -------
 
-The crossings have not been run on the redrawn core (layout/ota_core.tcl of commit a56bd53 and later), whose loop bench takes the common-mode loop from the extracted core too. The figures below come from ``make crossings CROSSINGS_JOBS=6`` (``signoff run
-signoff/crossings.toml -j 6``) on 2026-12-26, which took 11 minutes. The circuits were those of commit
-cd1e413, with 0.5 pF ladder taps. The ota_core instances of the settle, loop, startup and sampling benches
-are its extracted layout (build/layout/ota_core.gds of that commit), and every other block, including the
-ota and cmfb halves of the loop bench's common-mode loops, is the schematic. The run before it, on the
-circuits of commit 26fa984 with 1 pF taps (``-j 4``, 2026-12-25), missed comparator_latches at
+The figures below come from ``make crossings CROSSINGS_JOBS=5`` (``signoff run signoff/crossings.toml
+-j 5``) on 2026-12-26, on the redrawn core of commit 995f512, which took 17 minutes (``make calibration-noise`` ran on two
+more cores for the first two of them). The ota_core instances of the settle, startup and sampling benches, and the whole
+common-mode and differential loops of the loop bench, are its extracted layout (build/layout/ota_core.gds
+of that commit); every other block is the schematic. The run before it, on the earlier drawing of the
+core at commit cd1e413 with the ota and cmfb schematic halves in the loop bench's common-mode loops,
+also met every row; against it the redrawn core gives cm_phase_margin 50.8 to 55.4 deg instead of 52.1 to
+57.3 deg, and late_input_sample at most 0.012 LSB instead of 0.072 LSB at ff_hot_low_vdd. The run on the
+circuits of commit 26fa984 with 1 pF taps (``-j 4``, 2026-12-25) missed comparator_latches at
 ff_hot_low_vdd (2 wrong decisions) and ff_high_rc_hot (1), and an earlier one on commit 2603eaf missed
 late_input_sample at ff_hot_low_vdd with 0.102 LSB; the sections below give the causes and the fixes.
 
@@ -123,37 +126,37 @@ late_input_sample at ff_hot_low_vdd with 0.102 LSB; the sections below give the 
      - ff high RC cold
      - ff high RC hot
    * - settling, mV (≤ 0.78)
-     - 0.248
-     - 0.058
-     - 0.098
-     - 0.051
-     - 0.222
-     - 0.057
+     - 0.254
      - 0.053
+     - 0.014
+     - 0.045
+     - 0.076
+     - 0.026
+     - 0.025
    * - dm_phase_margin, deg (≥ 60)
-     - 81.6
-     - 76.2
-     - 73.2
-     - 77.8
-     - 75.6
-     - 75.4
+     - 84.6
+     - 79.0
      - 74.9
+     - 80.9
+     - 77.7
+     - 77.5
+     - 76.5
    * - cm_phase_margin, deg (≥ 50)
-     - 57.3
-     - 52.1
-     - 54.6
-     - 56.0
-     - 53.5
-     - 53.8
-     - 53.7
+     - 55.4
+     - 50.8
+     - 51.9
+     - 53.1
+     - 51.0
+     - 52.7
+     - 52.0
    * - startup, µs (≤ 10)
-     - 3.06
-     - 3.01
-     - 2.40
-     - 2.44
-     - 2.42
-     - 2.98
-     - 3.10
+     - 3.05
+     - 3.00
+     - 2.35
+     - 2.39
+     - 2.38
+     - 2.96
+     - 3.09
    * - ron_transmission_gate, kΩ (≤ 5)
      - 3.86
      - 2.29
@@ -195,21 +198,21 @@ late_input_sample at ff_hot_low_vdd with 0.102 LSB; the sections below give the 
      - 0.50
      - 0.73
    * - late_input_sample, LSB (≤ 0.1)
-     - 0.011
+     - 0.012
      - 0.006
-     - 0.072
-     - 0.046
-     - 0.064
-     - 0.014
-     - 0.018
+     - 0.010
+     - 0.006
+     - 0.008
+     - 0.009
+     - 0.008
    * - reset_settled, mV (≤ 0.2)
-     - 0.0018
-     - 0.0016
-     - 0.0012
-     - 0.0011
-     - 0.0022
-     - 0.0016
-     - 0.0016
+     - 0.00009
+     - 0.00008
+     - 0.00005
+     - 0.00006
+     - 0.00007
+     - 0.00006
+     - 0.00007
    * - comparator_latches (0)
      - 0
      - 0
@@ -293,13 +296,14 @@ The cause was the drawn input pair: its vip track ran the whole length of the XM
 vin only across the middle, 1.35 fF apart (doc/failures.rst). With both tracks drawn to one span the
 bench gives 0.072 LSB at ff_hot_low_vdd (``signoff sim signoff/crossings.toml sampling --corner
 ff_hot_low_vdd``, commit 2ac195a, 2026-12-25), and the full run of the table 0.072 LSB there and at
-most 0.063 LSB at the other crossings.
+most 0.063 LSB at the other crossings. The redrawn core, whose input tracks are mirror images, gives
+0.010 LSB there and at most 0.012 LSB at any crossing.
 
 Run time
 --------
 
-With six benches at a time on the same machine (the run of 2026-12-26), the slowest run of each bench
-was (from the times of each run's deck and log files):
+With five benches at a time (the run of 2026-12-26 on commit 995f512, on a machine that ran the
+ota_core configuration's spec rows alone in 98 s that day), the slowest run of each bench was (from the times of each run's first and last files):
 
 .. list-table::
    :header-rows: 1
@@ -308,26 +312,23 @@ was (from the times of each run's deck and log files):
      - Slowest run
      - Crossing
    * - sampling
-     - 181 s
+     - 429 s
      - ff_high_rc_cold
    * - loop
-     - 100 s
-     - ss_cold_low_vdd
+     - 178 s
+     - ss_cold_high_vdd
    * - drivers
-     - 67 s
+     - 150 s
      - ff_high_rc_cold
    * - comparator
-     - 31 s
-     - ss_low_rc_cold
+     - 58 s
+     - ss_low_rc_hot
    * - startup
-     - 15 s
-     - ff_hot_low_vdd
+     - 35 s
+     - ff_high_rc_cold
    * - settle
-     - 13 s
-     - ff_hot_low_vdd
+     - 29 s
+     - ss_cold_high_vdd
    * - phases
-     - 11 s
-     - ff_high_rc_hot
-   * - ron, ladder
-     - 1 s
-     - every crossing
+     - 17 s
+     - ff_high_rc_cold

@@ -64,7 +64,8 @@ Findings on the plan
      - costs margin
      - Noise budget 6e-8 V2, radix error 6.6e-4 at three sigma.
      - Estimator unit test (a noiseless pair at G = 1.998 gives 1e-3 within 6e-5) and make
-       calibration-noise (200 seeds at ss_hot): 6.8e-4 to 7.0e-4 at three sigma, not met.
+       calibration-noise (200 seeds at ss_hot): 7.1e-4 to 7.7e-4 at three sigma on the redrawn core
+       (6.9e-4 to 7.0e-4 on the earlier drawing), not met.
    * - R8
      - Light-load switch configurations run the differential loop much faster than the amplify phase.
      - costs margin
@@ -216,7 +217,8 @@ ends SIGNOFF PASS.
 
 R5 and R6 are met by the tests named in the table (make logic-test and make pytest, 2026-12-26). R7 is
 not met: make calibration-noise on two ss_hot samples (2026-12-26, model on block simulations) spread the
-radix estimate after 16 pairs by 6.94e-4 and 6.98e-4 at three sigma, against 6.6e-4. The model's
+radix estimate after 16 pairs by 7.14e-4 and 7.65e-4 at three sigma on the redrawn core (6.94e-4 and
+6.98e-4 on the earlier drawing), against 6.6e-4. The model's
 input-referred noise estimate is 7.4 to 8.6e-8 V² against the 6e-8 V² budget, most of it the residue
 amplifier's output noise in the amplify configuration (a .noise estimate). The model's DNL and SNDR rows
 hold with it (doc/model.rst), and the target stays in signoff/pending as a target of the work. R9's

@@ -202,7 +202,7 @@ Calibration noise
 
 ``make calibration-noise`` (mk/model.mk) runs the block simulations of two ss_hot samples and 200 noise
 seeds of 16-pair calibration on each, and compares three sigma of the estimate's spread with the target of
-6.6·10⁻⁴ from the design review's R7. On 2026-12-26, with the 0.5 pF ladder taps of commit cd1e413, it gave:
+6.6·10⁻⁴ from the design review's R7. On 2026-12-26, on the redrawn core of commit 995f512, it gave:
 
 .. list-table::
    :header-rows: 1
@@ -214,19 +214,23 @@ seeds of 16-pair calibration on each, and compares three sigma of the estimate's
      - Three sigma
      - Largest of 200
    * - 1
-     - 7.70e-8
-     - 9.46e-4
-     - 2.31e-4
-     - 6.94e-4
-     - 6.44e-4
+     - 8.25e-8
+     - 8.91e-4
+     - 2.38e-4
+     - 7.14e-4
+     - 7.02e-4
    * - 2
-     - 7.75e-8
-     - 1.08e-3
-     - 2.33e-4
-     - 6.98e-4
-     - 6.34e-4
+     - 9.49e-8
+     - 1.63e-3
+     - 2.55e-4
+     - 7.65e-4
+     - 7.33e-4
 
-Both miss the target by about 5 %, and the target exits with an error. The spread follows the noise
+The same run on the earlier drawing of the core (commit cd1e413, with the 0.5 pF ladder taps) gave
+7.70e-8 and 7.75e-8 V² of noise and 6.94e-4 and 6.98e-4 at three sigma. The redrawn core's amplifier
+output noise in the amplify configuration reads 1.74 and 2.12·10⁻⁷ V² in these two samples.
+
+Both miss the target, by 8 and 16 %, and the target exits with an error. The spread follows the noise
 estimate, which is above its budget. At the budget of 6·10⁻⁸ V² the same spread would scale to about
 2.0·10⁻⁴ sigma, inside the target.
 

@@ -212,7 +212,7 @@ cells, of which 969 are tap cells (fill cells not counted), on a die 276 µm squ
 missing) and calls `make test`; the flow runs there as the bench "flow" of signoff/adc.toml. Other targets
 and scripts are not part of CI: `make flow` and `make calibration-noise` above, `make layout` draws the
 core alone (about 4 s), `make crossings` runs each block's shortest bench at the seven crossings of the
-corners (about 20 minutes on two cores, results in doc/crossings.rst), `tools/deck_cpu.sh` runs the
+corners (84 minutes of CPU; 17 minutes with CROSSINGS_JOBS=5 on 2026-12-26; results in doc/crossings.rst), `tools/deck_cpu.sh` runs the
 converter bench of an earlier commit beside the current one and prints both CPU times (the current one
 includes the model's block simulations), and `tools/datasheet_table.py` and `tools/plot_datasheet.py`
 write the datasheet's table and curves from a CI run's build folder.
