@@ -94,8 +94,9 @@ stage's cycle gain), ``noise_estimate_v2`` (input-referred), ``amp_noise_estimat
 ratios, ``amp_gain_db``, ``inverse_beta``, the summing-node offset, ``settle_error_mv`` (the 0.8 V step at
 165 ns against the end of its clock), ``common_mode_mv`` and the five offsets.
 
-The model bench in the CI run of commit cd1e413 (.ci/run on a fresh clone, 2026-12-26) gave these figures
-on the schematic MDAC, comparator, ladder and bias and the extracted ota_core, 8 mismatch samples at ss_hot:
+The model bench in the CI run of commit dcb83da (.ci/run on a fresh clone, empty HOME, 2026-12-26) gave
+these figures on the schematic MDAC, comparator, ladder and bias and the redrawn, extracted ota_core, 8
+mismatch samples at ss_hot:
 
 .. list-table::
    :header-rows: 1
@@ -110,82 +111,82 @@ on the schematic MDAC, comparator, ladder and bias and the extracted ota_core, 8
      - 0.8 V step (mV)
      - block time (s)
    * - 1
-     - 59.52
+     - 59.33
      - 0.281
-     - 0.504
-     - 9.60e-04
-     - 7.70e-08
-     - 74.5
-     - 0.20
-     - 40.0
+     - 0.250
+     - 9.27e-04
+     - 8.25e-08
+     - 75.0
+     - 0.07
+     - 97.2
    * - 2
+     - 59.06
+     - 0.281
+     - 0.566
+     - 2.22e-03
+     - 9.49e-08
+     - 73.8
+     - 1.36
+     - 104.5
+   * - 3
+     - 59.30
+     - 0.251
+     - 0.358
+     - 5.53e-04
+     - 8.47e-08
+     - 74.0
+     - 0.13
+     - 108.9
+   * - 4
+     - 59.22
+     - 0.250
+     - 0.348
+     - 9.00e-04
+     - 8.83e-08
+     - 72.4
+     - 0.54
+     - 102.5
+   * - 5
+     - 59.58
+     - 0.281
+     - 0.395
+     - 8.84e-04
+     - 7.78e-08
+     - 77.6
+     - 0.12
+     - 97.7
+   * - 6
      - 59.31
      - 0.250
-     - 0.397
-     - 1.59e-03
-     - 7.75e-08
-     - 75.3
-     - 0.15
-     - 39.8
-   * - 3
-     - 59.44
-     - 0.250
-     - 0.324
-     - 3.97e-04
-     - 7.76e-08
-     - 76.6
-     - 0.43
-     - 39.4
-   * - 4
-     - 59.33
-     - 0.250
-     - 0.435
-     - 6.23e-04
-     - 7.81e-08
-     - 75.9
-     - 0.28
-     - 38.7
-   * - 5
-     - 59.53
-     - 0.281
-     - 0.422
-     - 1.13e-03
-     - 7.42e-08
-     - 74.3
+     - 0.509
+     - 7.13e-04
+     - 8.48e-08
+     - 75.2
      - 0.04
-     - 38.3
-   * - 6
-     - 59.41
-     - 0.250
-     - 0.401
-     - 6.73e-04
-     - 7.61e-08
-     - 76.2
-     - 0.09
-     - 40.4
+     - 99.2
    * - 7
-     - 59.27
+     - 59.10
      - 0.281
-     - 0.490
-     - 1.24e-03
-     - 7.67e-08
-     - 73.9
-     - 0.02
-     - 38.2
+     - 0.541
+     - 1.26e-03
+     - 8.49e-08
+     - 75.1
+     - 0.15
+     - 97.8
    * - 8
-     - 59.13
-     - 0.281
-     - 0.222
-     - 1.38e-03
-     - 8.62e-08
-     - 71.4
-     - 1.47
-     - 40.7
+     - 59.19
+     - 0.250
+     - 0.241
+     - 9.09e-04
+     - 9.06e-08
+     - 74.1
+     - 0.63
+     - 85.7
 
 The rows model_sndr, model_dnl and model_inl are met, and the stretch SNDR of 59 dB is met with
-0.13 dB to spare. The DNL of 0.25 to 0.28 LSB is the quarter-LSB spacing of the fine levels once the
-weights are fractional. The block simulations took 38 to 41 s a sample with the rest of CI running
-beside them.
+0.06 dB to spare (0.13 dB in the CI run of commit cd1e413, with the earlier drawing of the core). The DNL
+of 0.25 to 0.28 LSB is the quarter-LSB spacing of the fine levels once the weights are fractional. The
+block simulations took 86 to 109 s a sample with the rest of CI running beside them.
 
 The ramp is converted without noise, so that its histogram gives the static transfer of the calibrated
 converter, while calibration and the sine carry the noise. An earlier version of the bench converted the
@@ -193,9 +194,9 @@ ramp with noise at 32 conversions a code (the same ``signoff sim`` command, 2026
 code then scattered by about 0.08 LSB rms, and the largest DNL read 0.28 to 0.50 LSB on the same
 calibrations.
 
-The input-referred noise estimate of 7.4 to 8.6·10⁻⁸ V² is above the architecture's budget of
+The input-referred noise estimate of 7.8 to 9.5·10⁻⁸ V² is above the architecture's budget of
 6·10⁻⁸ V². Of it, 1.45·10⁻⁸ V² is the sampling kT/C and most of the rest is the amplifier's output noise
-of 1.5 to 1.9·10⁻⁷ V² in the amplify configuration, which enters at a quarter in the first cycle.
+of 1.6 to 2.1·10⁻⁷ V² in the amplify configuration, which enters at a quarter in the first cycle.
 
 Calibration noise
 -----------------
