@@ -101,17 +101,18 @@ within 0.1 mV of its value at every crossing.
 Results
 -------
 
-The figures below come from ``make crossings CROSSINGS_JOBS=5`` (``signoff run signoff/crossings.toml
--j 5``) on 2026-12-26, on the redrawn core of commit 995f512, which took 17 minutes (``make calibration-noise`` ran on two
-more cores for the first two of them). The ota_core instances of the settle, startup and sampling benches, and the whole
-common-mode and differential loops of the loop bench, are its extracted layout (build/layout/ota_core.gds
-of that commit); every other block is the schematic. The run before it, on the earlier drawing of the
-core at commit cd1e413 with the ota and cmfb schematic halves in the loop bench's common-mode loops,
-also met every row; against it the redrawn core gives cm_phase_margin 50.8 to 55.4 deg instead of 52.1 to
-57.3 deg, and late_input_sample at most 0.012 LSB instead of 0.072 LSB at ff_hot_low_vdd. The run on the
-circuits of commit 26fa984 with 1 pF taps (``-j 4``, 2026-12-25) missed comparator_latches at
-ff_hot_low_vdd (2 wrong decisions) and ff_high_rc_hot (1), and an earlier one on commit 2603eaf missed
-late_input_sample at ff_hot_low_vdd with 0.102 LSB; the sections below give the causes and the fixes.
+The figures below come from ``make crossings CROSSINGS_JOBS=5`` (``signoff run signoff/crossings.toml -j
+5``) on 2026-12-26, on the redrawn core of commit 995f512, which took 17 minutes (``make
+calibration-noise`` ran on two more cores for the first two of them). The ota_core instances of the
+settle, startup and sampling benches, and the whole common-mode and differential loops of the loop bench,
+are its extracted layout (build/layout/ota_core.gds of that commit); every other block is the schematic.
+The run before it, on the earlier drawing of the core at commit cd1e413 with the ota and cmfb schematic
+halves in the loop bench's common-mode loops, also met every row; against it the redrawn core gives
+cm_phase_margin 50.8 to 55.4 deg instead of 52.1 to 57.3 deg, and late_input_sample at most 0.012 LSB
+instead of 0.072 LSB at ff_hot_low_vdd. The run on the circuits of commit 26fa984 with 1 pF taps (``-j
+4``, 2026-12-25) missed comparator_latches at ff_hot_low_vdd (2 wrong decisions) and ff_high_rc_hot (1),
+and an earlier one on commit 2603eaf missed late_input_sample at ff_hot_low_vdd with 0.102 LSB; the
+sections below give the causes and the fixes.
 
 .. list-table::
    :header-rows: 1
@@ -302,8 +303,9 @@ most 0.063 LSB at the other crossings. The redrawn core, whose input tracks are 
 Run time
 --------
 
-With five benches at a time (the run of 2026-12-26 on commit 995f512, on a machine that ran the
-ota_core configuration's spec rows alone in 98 s that day), the slowest run of each bench was (from the times of each run's first and last files):
+With five benches at a time (the run of 2026-12-26 on commit 995f512, on a machine that ran the ota_core
+configuration's spec rows alone in 98 s that day), the slowest run of each bench was (from the times of
+each run's first and last files):
 
 .. list-table::
    :header-rows: 1

@@ -218,8 +218,8 @@ ends SIGNOFF PASS.
 R5 and R6 are met by the tests named in the table (make logic-test and make pytest, 2026-12-26). R7 is
 not met: make calibration-noise on two ss_hot samples (2026-12-26, model on block simulations) spread the
 radix estimate after 16 pairs by 7.14e-4 and 7.65e-4 at three sigma on the redrawn core (6.94e-4 and
-6.98e-4 on the earlier drawing), against 6.6e-4. The model's
-input-referred noise estimate is 7.8 to 9.5e-8 V² (CI run of commit dcb83da) against the 6e-8 V² budget, most of it the residue
-amplifier's output noise in the amplify configuration (a .noise estimate). The model's DNL and SNDR rows
-hold with it (doc/model.rst), and the target stays in signoff/pending as a target of the work. R9's
-figures are in the README's run-time section.
+6.98e-4 on the earlier drawing), against 6.6e-4. The model's input-referred noise estimate is 7.8 to
+9.5e-8 V² (CI run of commit dcb83da) against the 6e-8 V² budget, most of it the residue amplifier's
+output noise in the amplify configuration (a .noise estimate). The model's DNL and SNDR rows hold with it
+(doc/model.rst), and the target stays in signoff/pending as a target of the work. R9's figures are in the
+README's run-time section.

@@ -269,10 +269,12 @@ Radix spread beyond its target at ss_hot
 
 ``make calibration-noise`` on 2026-12-26 gave 6.94e-4 and 6.98e-4 at three sigma for 16-pair calibration
 over 200 noise seeds (ss_hot samples 1 and 2, earlier drawing of the core at commit cd1e413), against
-6.6e-4, and 7.14e-4 and 7.65e-4 on the redrawn core of commit 995f512. The model's input-referred noise estimate is
-7.8 to 9.5e-8 V² over the 8 ss_hot samples on the redrawn core (7.4 to 8.6e-8 V² on the earlier drawing), above the 6e-8 V² budget. The residue amplifier's output noise
-in the amplify configuration (1.6 to 2.1e-7 V² on the redrawn core, a .noise estimate) enters at a quarter in the first cycle
-and is most of it. Not fixed: the amplifier's input-referred noise would have to fall by about a quarter.
+6.6e-4, and 7.14e-4 and 7.65e-4 on the redrawn core of commit 995f512. The model's input-referred noise
+estimate is 7.8 to 9.5e-8 V² over the 8 ss_hot samples on the redrawn core (7.4 to 8.6e-8 V² on the
+earlier drawing), above the 6e-8 V² budget. The residue amplifier's output noise in the amplify
+configuration (1.6 to 2.1e-7 V² on the redrawn core, a .noise estimate) enters at a quarter in the first
+cycle and is most of it. Not fixed: the amplifier's input-referred noise would have to fall by about a
+quarter.
 
 Model step error mixed with compression at the swing's ends
 -----------------------------------------------------------

@@ -131,7 +131,8 @@ The model (model/, numpy) converts with the stage's own operations on parameters
 simulations of the project's cells at the same corner and mismatch sample: the MDAC's capacitors, a staircase
 of residues on the drawn residue amplifier, the amplifier's .noise (an estimate) and the comparators' trip
 points. It calibrates with 16 noisy pairs through the logic's arithmetic and prints SNDR, DNL and INL at
-ss_hot over 8 samples. One sample's block simulations take about 40 s. It also writes the logic bench's case
+ss_hot over 8 samples. One sample's block simulations took 86 to 109 s in the CI run of dcb83da, with the
+rest of CI beside them. It also writes the logic bench's case
 files (python3 -m model.logic_cases).
 
 ## Layout
@@ -212,7 +213,8 @@ cells, of which 969 are tap cells (fill cells not counted), on a die 276 µm squ
 missing) and calls `make test`; the flow runs there as the bench "flow" of signoff/adc.toml. Other targets
 and scripts are not part of CI: `make flow` and `make calibration-noise` above, `make layout` draws the
 core alone (about 4 s), `make crossings` runs each block's shortest bench at the seven crossings of the
-corners (84 minutes of CPU; 17 minutes with CROSSINGS_JOBS=5 on 2026-12-26; results in doc/crossings.rst), `tools/deck_cpu.sh` runs the
+corners (84 minutes of CPU, 17 minutes with CROSSINGS_JOBS=5 on 2026-12-26, results in
+doc/crossings.rst), `tools/deck_cpu.sh` runs the
 converter bench of an earlier commit beside the current one and prints both CPU times (the current one
 includes the model's block simulations), and `tools/datasheet_table.py` and `tools/plot_datasheet.py`
 write the datasheet's table and curves from a CI run's build folder.
@@ -232,10 +234,10 @@ wiring, centroid and area rows).
 The whole-converter deck (benches/adc_dc.sp) starts from its operating point and runs 129.75 clocks: reset,
 a 4-clock wait, one calibration pair of two 16-clock frames and eight conversions. Each corner runs it
 once, through measure/converter.py, which starts the deck and, beside it, the model's block simulations
-at the same corner (about 40 s on one more core), then prints the deck's figures and the model's codes for
+at the same corner (on one more core), then prints the deck's figures and the model's codes for
 the same eight inputs. The mode figures of the design review's R3 come from a 12-clock channel bench
 (benches/modes.sp) that drives the mode levels with the logic's timing, so the review no longer runs the
-converter again. The model bench runs about 40 s of block simulations for each of its eight ss_hot samples,
+converter again. The model bench runs the block simulations for each of its eight ss_hot samples,
 and the logic flow's bench takes 6 to 12 minutes on two threads.
 
 The final CI run of the results table (commit dcb83da) took 3241 s on 8 cores, and the one of commit
@@ -256,7 +258,7 @@ faults (523 s); the review's configuration ended after 2277 s. The runs of that 
 single-thread run time (each run's folder from its first to its last file), 2555 s on 8 cores with no
 core idle, so no order of the jobs brings CI within 30 minutes on this machine. The converter runs are
 6749 s of it and the review's sampling bench, twelve runs of two channel copies at reltol 1e-4, 5722 s;
-both would have to run in about half the time.
+both would have to run in less than half the time, with no core idle.
 
 The deck's CPU time is not halved against commit 8d23c3f either. The time goes into the first 10 ns after
 each clock edge, where the phase generator, the drivers and the comparators switch, and three quarters of
