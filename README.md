@@ -28,7 +28,7 @@ table over the corners and the main curves.
 
 <!-- results table: written by tools/results_table.py -->
 
-From the final .ci/run on a fresh clone of commit dcb83da on 2026-12-26 (empty HOME, rc 0, wall time 3241 s). Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic. The drawn core's centroid rows and its area come from the drawn GDS. Model figures come from the Python model on block simulations at the row's corner.
+From the final .ci/run on a fresh clone of commit bf04d5c on 2026-12-26 (empty HOME, rc 0, wall time 3466 s). Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic. The drawn core's centroid rows and its area come from the drawn GDS. Model figures come from the Python model on block simulations at the row's corner.
 
 | Configuration | Row | Limit | At tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -131,7 +131,7 @@ The model (model/, numpy) converts with the stage's own operations on parameters
 simulations of the project's cells at the same corner and mismatch sample: the MDAC's capacitors, a staircase
 of residues on the drawn residue amplifier, the amplifier's .noise (an estimate) and the comparators' trip
 points. It calibrates with 16 noisy pairs through the logic's arithmetic and prints SNDR, DNL and INL at
-ss_hot over 8 samples. One sample's block simulations took 86 to 109 s in the CI run of dcb83da, with the
+ss_hot over 8 samples. One sample's block simulations took 80 to 92 s in the CI run of bf04d5c, with the
 rest of CI beside them. It also writes the logic bench's case
 files (python3 -m model.logic_cases).
 
@@ -240,25 +240,26 @@ the same eight inputs. The mode figures of the design review's R3 come from a 12
 converter again. The model bench runs the block simulations for each of its eight ss_hot samples,
 and the logic flow's bench takes 6 to 12 minutes on two threads.
 
-The final CI run of the results table (commit dcb83da) took 3241 s on 8 cores, and the one of commit
-ff6c134 before it 4111 s, against 1528 s for commit 8dc22ac in an earlier session. The converter runs of
-dcb83da took 1543 s at tt, 1647 s at ss_cold, 1504 s at ss_hot and 2039 s at ff_cold (1980, 2153, 2041 and
-2706 s in the run of ff6c134), with 51,534 to 53,651 accepted and 19,249 to 20,209 rejected time points
-and 296,036 to 427,128 Newton iterations in both runs (ngspice's rusage, printed by .ci/run), the same
-counts as before the core was redrawn. `tools/deck_cpu.sh 7e2cd29` ran the deck of commit 7e2cd29, with
-the earlier drawing of the core, and the current deck side by side at tt on 2026-12-26: 1709 s and 1733 s
-of CPU, at 51,614 and 51,534 time points. So the redrawn core costs the deck no time; the machine is
-slower than in the earlier session. It is an AMD EPYC of family 23, model 1, with 8 cores under KVM, and
-runs lose speed when they share it: eight copies of the settle bench at tt at once took 34.8 s each,
-four took 23.2 s and one alone 20.6 s (`signoff sim signoff/adc.toml settle --corner tt`, 2026-12-26).
+The final CI run of the results table (commit bf04d5c) took 3466 s on 8 cores, those of commits dcb83da
+and ff6c134 before it 3241 s and 4111 s, against 1528 s for commit 8dc22ac in an earlier session. The
+converter runs of bf04d5c took 1707 s at tt, 1795 s at ss_cold, 1746 s at ss_hot and 2269 s at ff_cold
+(2706 s at most in the run of ff6c134), with 51,534 to 53,651 accepted and 19,249 to 20,209 rejected time
+points and 296,036 to 427,128 Newton iterations in every one of these runs (ngspice's rusage, printed by
+.ci/run), the same counts as before the core was redrawn. `tools/deck_cpu.sh 7e2cd29` ran the deck of
+commit 7e2cd29, with the earlier drawing of the core, and the current deck side by side at tt on
+2026-12-26: 1709 s and 1733 s of CPU, at 51,614 and 51,534 time points. So the redrawn core costs the deck
+no time; the machine is slower than in the earlier session. It is an AMD EPYC of family 23, model 1, with
+8 cores under KVM, and runs lose speed when they share it: eight copies of the settle bench at tt at once
+took 34.8 s each, four took 23.2 s and one alone 20.6 s (`signoff sim signoff/adc.toml settle --corner
+tt`, 2026-12-26).
 
-In the run of dcb83da the converter's configuration ran its four converter runs first, as the locked
-rows come in that order, then the other benches, with the flow's bench last (596 s), and then its three
-faults (523 s); the review's configuration ended after 2277 s. The runs of that CI add up to 20,437 s of
-single-thread run time (each run's folder from its first to its last file), 2555 s on 8 cores with no
-core idle, so no order of the jobs brings CI within 30 minutes on this machine. The converter runs are
-6749 s of it and the review's sampling bench, twelve runs of two channel copies at reltol 1e-4, 5722 s;
-both would have to run in less than half the time, with no core idle.
+In the run of bf04d5c the converter's configuration ran its four converter runs first, as the locked rows
+come in that order, then the other benches, with the flow's bench last (581 s), and then its three faults
+(568 s); the review's configuration ended after 2410 s. .ci/run prints the sum of every run's
+single-thread time (each run's folder from its oldest to its newest entry): 21,986 s, or 2748 s on 8 cores
+with no core idle, so no order of the jobs brings CI within 30 minutes on this machine. The converter runs
+are 7538 s of it and the review's sampling bench, twelve runs of two channel copies at reltol 1e-4,
+5674 s; both would have to run in less than half the time, with no core idle.
 
 The deck's CPU time is not halved against commit 8d23c3f either. The time goes into the first 10 ns after
 each clock edge, where the phase generator, the drivers and the comparators switch, and three quarters of
