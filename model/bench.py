@@ -58,7 +58,7 @@ def figures(parameters, seed):
     radix_code, frame_weights = calibrate(stage, CAL_PAIRS, rng)
     sine = sine_record(stage, frame_weights, rng)
     ramp = ramp_record(stage, frame_weights)
-    staircase = parameters.staircase
+    staircase = parameters.staircase.kept()
     full = np.abs(staircase.final) <= REFERENCE + 0.01
     settle_step = np.argmin(np.abs(staircase.step - REFERENCE))
     capacitors = parameters.capacitors
@@ -80,6 +80,7 @@ def figures(parameters, seed):
         "settle_error_mv": abs(staircase.error[settle_step] - staircase.final_error[settle_step]) * 1e3,
         "settle_step_v": staircase.step[settle_step],
         "common_mode_mv": float(np.max(np.abs(staircase.common[full]))) * 1e3,
+        "staircase_refused": parameters.staircase.refused,
         "offset_up_norm_mv": stage.offsets.up_norm * 1e3,
         "offset_dn_norm_mv": stage.offsets.dn_norm * 1e3,
         "offset_up_zero_mv": stage.offsets.up_zero * 1e3,

@@ -4,7 +4,7 @@ import json
 import os
 import re
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -20,6 +20,11 @@ SETTLE_TIME = 165e-9
 # static values are read this long before the next step
 END_MARGIN = 2e-9
 
+# The walk starts once the common mode at the last two clock ends of the hold agrees to COMMON_SETTLED. A
+# point whose common mode moves by more than COMMON_MOVING from the clock end before is left out.
+COMMON_SETTLED = 0.5e-3
+COMMON_MOVING = 5e-3
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -34,6 +39,22 @@ class Staircase:
     summing: np.ndarray      # summing-node difference just before the next step
     common: np.ndarray       # output common mode less VCM just before the next step
     summing_reset: float     # summing-node difference before the first step
+    steady: np.ndarray = None  # False where the common mode still moved from the clock end before
+
+    def __post_init__(self):
+        if self.steady is None:
+            self.steady = np.ones(np.size(self.settled), dtype=bool)
+        self.steady = np.asarray(self.steady, dtype=bool)
+
+    @property
+    def refused(self):
+        return int(np.count_nonzero(~self.steady))
+
+    def kept(self):
+        """The points whose common mode had settled."""
+        arrays = {name: value[self.steady] for name, value in vars(self).items()
+                  if isinstance(value, np.ndarray) and name != "steady"}
+        return replace(self, **arrays, steady=None)
 
 
 @dataclass
@@ -109,7 +130,7 @@ def capacitors(header, netlist, folder):
 
 
 def staircase_of(columns, schedule, ratio):
-    """The staircase's steps from the amplify deck's columns and its step times."""
+    """The staircase's steps from the amplify deck's columns and its schedule of hold and steps."""
     needed = ["time", "output", "summing", "common", "bottom"]
     if missing := [name for name in needed if name not in columns]:
         raise MeasureError(f"the amplify run wrote no column {', '.join(missing)}")
@@ -118,8 +139,12 @@ def staircase_of(columns, schedule, ratio):
         raise MeasureError("a value of the amplify run is not a finite number")
     time = data["time"]
     start, hold, count = schedule["step_start"], schedule["step_hold"], int(round(schedule["step_count"]))
+    hold_start, hold_count = schedule["hold_start"], int(round(schedule["hold_count"]))
     if count < 8 or hold <= SETTLE_TIME + END_MARGIN:
         raise MeasureError(f"the amplify schedule of {count} steps every {hold:.3g} s measures nothing")
+    if hold_count < 2 or abs(hold_start + hold_count * hold - start) > END_MARGIN:
+        raise MeasureError(f"the amplify schedule holds {hold_count} clocks from {hold_start:.4g} s, "
+                           f"which do not end where the steps start ({start:.4g} s)")
     if time[-1] < start + count * hold - END_MARGIN:
         raise MeasureError(f"the amplify run stops at {time[-1]:.4g} s, before its last step ends")
 
@@ -127,28 +152,33 @@ def staircase_of(columns, schedule, ratio):
         return float(np.interp(moment, time, data[name]))
 
     reference = start - END_MARGIN
+    moved = at("common", reference) - at("common", reference - hold)
+    if abs(moved) > COMMON_SETTLED:
+        raise MeasureError(f"the common mode still moves by {moved * 1e3:.3g} mV at the end of the hold")
     output_reset, bottom_reset = at("output", reference), at("bottom", reference)
 
     def ideal(moment):
         return output_reset - ratio * (at("bottom", moment) - bottom_reset)
 
     rows = []
-    before = output_reset
+    kept = []
+    before, common_before = output_reset, at("common", reference)
     for number in range(count):
         edge = start + number * hold
         settle, end = edge + SETTLE_TIME, edge + hold - END_MARGIN
-        settled, final = at("output", settle), at("output", end)
+        settled, final, common = at("output", settle), at("output", end), at("common", end)
         rows.append((settled, settled - before, settled - ideal(settle), final, final - ideal(end),
-                     at("summing", end), at("common", end)))
-        before = final
-    columns_of = np.array(rows).T
-    return Staircase(*columns_of, summing_reset=at("summing", reference))
+                     at("summing", end), common))
+        kept.append(abs(common - common_before) <= COMMON_MOVING)
+        before, common_before = final, common
+    return Staircase(*np.array(rows).T, summing_reset=at("summing", reference), steady=np.array(kept))
 
 
 def amplifier(header, netlist, folder):
     log = run_deck("model_amplify", os.path.join(BENCHES, "model_amplify.sp"), header, netlist, folder,
                    outputs=["amplify.txt"])
-    schedule = figures(log, ["step_start", "step_hold", "step_count"], "model_amplify.sp")
+    schedule = figures(log, ["hold_start", "hold_count", "step_start", "step_hold", "step_count"],
+                       "model_amplify.sp")
     bench = figures(log, ["bench_cs_p", "bench_cf_p", "bench_cs_n", "bench_cf_n"], "model_amplify.sp")
     ratio = (bench["bench_cs_p"] / bench["bench_cf_p"] + bench["bench_cs_n"] / bench["bench_cf_n"]) / 2
     return staircase_of(read_columns(os.path.join(folder, "amplify.txt")), schedule, ratio)

@@ -13,7 +13,8 @@ CONVERT_CYCLES = arithmetic.CONVERT_DECISIONS - 1
 
 # A calibration frame samples the taps at VCM +- V/8, and the taps have not quite recovered from Cs and Cf
 # when sampling ends. The channel bench (benches/modes.sp at tt with 0.5 pF taps, 2026-12-26) gives
-# x = 0.195 V, 2.5 mV short a side. Only the level of x depends on it, not the radix estimate.
+# x = 0.195 V, 2.5 mV short a side. The same figure is used at every corner, because only the level of x
+# depends on it and not the radix estimate (tests/test_model_calibration.py).
 TAP_DROOP = 0.0025
 CAL_INPUT = REFERENCE / 4 - 2 * TAP_DROOP
 
@@ -42,10 +43,11 @@ def inverse_beta(staircase):
 
 def stage_from(parameters):
     """The stage that the block simulations describe."""
-    capacitors, staircase = parameters.capacitors, parameters.staircase
+    capacitors = parameters.capacitors
     ratio_p = capacitors["cs_p"] / capacitors["cf_p"]
     ratio_n = capacitors["cs_n"] / capacitors["cf_n"]
-    swing = float(np.max(np.abs(staircase.final)))
+    swing = float(np.max(np.abs(parameters.staircase.final)))
+    staircase = parameters.staircase.kept()
     small = np.abs(staircase.step) <= SMALL_STEP
     if np.count_nonzero(small) < 10:
         raise MeasureError(f"{np.count_nonzero(small)} small steps cannot give the error by level")
@@ -80,18 +82,18 @@ def stage_from(parameters):
     )
 
 
-def calibration_pairs(stage, count, rng=None):
+def calibration_pairs(stage, count, rng=None, level=CAL_INPUT):
     """Decisions d2..d15 and b of the two frames of each of count pairs, as the logic reads them."""
-    inputs = np.full(count, CAL_INPUT)
+    inputs = np.full(count, level)
     decisions_a, strobes_a = frame(stage, inputs, arithmetic.CAL_DECISIONS, forced=0, rng=rng)
     decisions_b, strobes_b = frame(stage, inputs, arithmetic.CAL_DECISIONS, forced=1, rng=rng)
     return [(list(decisions_a[n, 1:]), int(strobes_a[n]), list(decisions_b[n, 1:]), int(strobes_b[n]))
             for n in range(count)]
 
 
-def calibrate(stage, count, rng=None):
-    """(E, weights W2..W10) that the logic writes after count pairs."""
-    pairs = calibration_pairs(stage, count, rng)
+def calibrate(stage, count, rng=None, level=CAL_INPUT):
+    """(E, weights W2..W10) that the logic writes after count pairs on a sampled level of x."""
+    pairs = calibration_pairs(stage, count, rng, level)
     radix_code = arithmetic.radix_error([arithmetic.pair_sums(*pair) for pair in pairs])
     return radix_code, arithmetic.weights(radix_code)
 

@@ -7,7 +7,8 @@ from model.blocks import (SETTLE_TIME, Parameters, figures, integrated_noise, lo
 from model.converter import cycle_gain, dc_codes, inverse_beta, stage_from
 from model.stage import Offsets
 
-START, HOLD = 150e-9, 364e-9
+HOLD_START, HOLD_COUNT, HOLD = 150e-9, 2, 364e-9
+START = HOLD_START + HOLD_COUNT * HOLD
 TAU = 20e-9
 GAIN = 3000.0
 BETA = 1 / 2.5
@@ -37,14 +38,18 @@ def synthetic_columns(levels, step=0.1e-9):
         output[after] = end - (end - previous) * np.exp(-(time[after] - edge) / TAU)
         previous = end
     summing = OFFSET - output / GAIN
-    common = 0.01 * output ** 2
+    common = 0.002 * output ** 2
     return {"time": list(time), "output": list(output), "summing": list(summing), "common": list(common),
             "bottom": list(bottom)}
 
 
+def schedule_of(count):
+    return {"hold_start": HOLD_START, "hold_count": HOLD_COUNT, "step_start": START, "step_hold": HOLD,
+            "step_count": count}
+
+
 def synthetic_staircase(levels=WALK + JUMPS):
-    schedule = {"step_start": START, "step_hold": HOLD, "step_count": len(levels)}
-    return staircase_of(synthetic_columns(levels), schedule, RATIO)
+    return staircase_of(synthetic_columns(levels), schedule_of(len(levels)), RATIO)
 
 
 def test_staircase_reads_steps_errors_and_levels():
@@ -58,7 +63,7 @@ def test_staircase_reads_steps_errors_and_levels():
     unsettled = -steps * np.exp(-SETTLE_TIME / TAU)
     assert staircase.step == pytest.approx(steps + unsettled, abs=1e-6)
     assert staircase.error == pytest.approx(expected + unsettled, abs=1e-6)
-    assert staircase.common == pytest.approx(0.01 * staircase.final ** 2, abs=1e-9)
+    assert staircase.common == pytest.approx(0.002 * staircase.final ** 2, abs=1e-9)
 
 
 def test_inverse_beta_from_the_staircase():
@@ -67,12 +72,31 @@ def test_inverse_beta_from_the_staircase():
 
 def test_staircase_refuses_a_short_run():
     columns = synthetic_columns(WALK)
-    schedule = {"step_start": START, "step_hold": HOLD, "step_count": len(WALK) + 3}
     with pytest.raises(MeasureError):
-        staircase_of(columns, schedule, RATIO)
+        staircase_of(columns, schedule_of(len(WALK) + 3), RATIO)
     del columns["summing"]
     with pytest.raises(MeasureError):
-        staircase_of(columns, {"step_start": START, "step_hold": HOLD, "step_count": len(WALK)}, RATIO)
+        staircase_of(columns, schedule_of(len(WALK)), RATIO)
+
+
+def test_staircase_waits_for_the_common_mode():
+    columns = synthetic_columns(WALK + JUMPS)
+    time = np.array(columns["time"])
+    starting = 5e-3 * np.exp(-time / 300e-9)
+    columns["common"] = list(np.array(columns["common"]) + starting)
+    with pytest.raises(MeasureError, match="still moves"):
+        staircase_of(columns, schedule_of(len(WALK + JUMPS)), RATIO)
+
+
+def test_staircase_leaves_out_a_point_whose_common_mode_moves():
+    levels = WALK + JUMPS
+    columns = synthetic_columns(levels)
+    time = np.array(columns["time"])
+    jumped = (time > START + 5 * HOLD) & (time < START + 6 * HOLD)
+    columns["common"] = list(np.array(columns["common"]) + 0.02 * jumped)
+    staircase = staircase_of(columns, schedule_of(len(levels)), RATIO)
+    # the point that jumps and the one that comes back are both left out
+    assert staircase.refused == 2 and staircase.kept().final.size == len(levels) - 2
 
 
 def synthetic_parameters():
