@@ -1,21 +1,22 @@
 Residue amplifier on the MDAC cell in the amplify configuration, a staircase of residues for the converter model
 
-* supplies, references and bias
+* supplies
 Vdd vdd 0 {vdd}
 Vcm_src vcm_s 0 0.9
 Rcm vcm_s vcm 50
 Ccm vcm 0 10n
+
+* Stage as in the channel. The cell is the first instance, so that it draws the same mismatch as the
+* capacitor deck's, whose Cs and Cf the model uses.
+Xmdac inp inn vcm refp refn tap tap xp xn op on tv tx bi bib bt btb bso bsob bfo bfob dpp_b dnp dpn_b dnn
++ dz bfc hv hx xo xob vdd 0 mdac
+Xdut xn xp op on op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
 Ibias vdd ibias 5u
 Xbias ibias vdd vdd 0 ibn ibnc ibp ibpc bias
-
-* stage as in the channel
 Vin_p in_s 0 0.9
 Rin_p in_s inp 1k
 Rin_n in_s inn 1k
 Vtap tap 0 0.9
-Xmdac inp inn vcm refp refn tap tap xp xn op on tv tx bi bib bt btb bso bsob bfo bfob dpp_b dnp dpn_b dnn
-+ dz bfc hv hx xo xob vdd 0 mdac
-Xdut xn xp op on op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
 
 * channel wire and comparator inputs on each output
 Cwp op 0 20f

@@ -51,5 +51,15 @@ let ch_p_mim = @c.xm.xp.xch.c1[capacitance]
 let ch_n_mim = @c.xm.xn.xch.c1[capacitance]
 echo "ch_p = $&ch_p_mim"
 echo "ch_n = $&ch_n_mim"
+
+* MIM values of the instance, which the amplify deck's cell must match
+let cs_p_mim = @c.xm.xp.xcs.c1[capacitance]
+let cf_p_mim = @c.xm.xp.xcf.c1[capacitance]
+let cs_n_mim = @c.xm.xn.xcs.c1[capacitance]
+let cf_n_mim = @c.xm.xn.xcf.c1[capacitance]
+echo "cs_p_mim = $&cs_p_mim"
+echo "cf_p_mim = $&cf_p_mim"
+echo "cs_n_mim = $&cs_n_mim"
+echo "cf_n_mim = $&cf_n_mim"
 .endc
 .end

@@ -121,9 +121,14 @@ def corner_name(header):
     return first.strip().lstrip("*").strip() or "unnamed"
 
 
+# MIM values that the capacitor deck and the amplify deck print for one instance of the cell
+MIM_NAMES = {"bench_cs_p": "cs_p_mim", "bench_cf_p": "cf_p_mim", "bench_cs_n": "cs_n_mim", "bench_cf_n": "cf_n_mim"}
+
+
 def capacitors(header, netlist, folder):
     log = run_deck("model_capacitors", os.path.join(BENCHES, "model_capacitors.sp"), header, netlist, folder)
-    values = figures(log, ["cs_p", "cf_p", "cs_n", "cf_n", "ch_p", "ch_n"], "model_capacitors.sp")
+    values = figures(log, ["cs_p", "cf_p", "cs_n", "cf_n", "ch_p", "ch_n"] + list(MIM_NAMES.values()),
+                     "model_capacitors.sp")
     if not all(0 < value < 1e-9 for value in values.values()):
         raise MeasureError(f"model_capacitors.sp gave capacitors that no MDAC has: {values}")
     return values
@@ -174,12 +179,17 @@ def staircase_of(columns, schedule, ratio):
     return Staircase(*np.array(rows).T, summing_reset=at("summing", reference), steady=np.array(kept))
 
 
-def amplifier(header, netlist, folder):
+def amplifier(header, netlist, folder, capacitor_values):
+    """The staircase, on the cell instance whose capacitors the capacitor deck measured."""
     log = run_deck("model_amplify", os.path.join(BENCHES, "model_amplify.sp"), header, netlist, folder,
                    outputs=["amplify.txt"])
     schedule = figures(log, ["hold_start", "hold_count", "step_start", "step_hold", "step_count"],
                        "model_amplify.sp")
-    bench = figures(log, ["bench_cs_p", "bench_cf_p", "bench_cs_n", "bench_cf_n"], "model_amplify.sp")
+    bench = figures(log, list(MIM_NAMES), "model_amplify.sp")
+    for name, measured in MIM_NAMES.items():
+        if abs(bench[name] / capacitor_values[measured] - 1) > 1e-9:
+            raise MeasureError(f"the amplify deck's cell has {name} = {bench[name]:.6g} F where the capacitor "
+                               f"deck's has {capacitor_values[measured]:.6g} F, so they are not one instance")
     ratio = (bench["bench_cs_p"] / bench["bench_cf_p"] + bench["bench_cs_n"] / bench["bench_cf_n"]) / 2
     return staircase_of(read_columns(os.path.join(folder, "amplify.txt")), schedule, ratio)
 
@@ -228,7 +238,7 @@ def measure(header, netlist, folder):
         return result
 
     capacitor_values = timed("capacitors", capacitors)
-    staircase = timed("amplify", amplifier)
+    staircase = timed("amplify", lambda *paths: amplifier(*paths, capacitor_values))
     noise = timed("noise", amplifier_noise)
     offsets = timed("comparator", comparator_offsets)
     return Parameters(corner=corner_name(header), temperature=header_value(header, "temp") + 273.15,
