@@ -1,60 +1,105 @@
-Residue amplifier output noise in the amplify configuration, for the converter model
+Residue amplifier output noise of the MDAC in its amplify and transfer configurations, for the converter model
 
 * supplies, references and bias
 Vdd vdd 0 {vdd}
 Vcm_src vcm_s 0 0.9
 Rcm vcm_s vcm 50
 Ccm vcm 0 10n
+Vref_p vrefp 0 1.3
+Vref_n vrefn 0 0.5
 Ibias vdd ibias 5u
 Xbias ibias vdd vdd 0 ibn ibnc ibp ibpc bias
 
-* Cs bottom plates on the reference, which carries the analysis's input
-Vref_p refp_s 0 dc 0.9 ac 1
-Rref_p refp_s refp 50
-Vref_n refn_s 0 dc 0.9
-Rref_n refn_s refn 50
+* input and calibration taps, switched off in both configurations; the
+* analysis needs an input source only for its name
+Vin_p inp 0 dc 0.9 ac 1
+Vin_n inn 0 0.9
+Vtap_p tapp 0 1.0
+Vtap_n tapn 0 0.8
 
-Xdut xn xp op on op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
+* stage as in the channel
+XMDAC inp inn vcm vrefp vrefn tapp tapn xp xn vop von tv tx bi bib bt btb bso bsob bfo bfob dpp_b dnp dpn_b dnn dz bfc hv hx xo xob vdd 0 mdac
+XOTA xn xp vop von vop von vcm ibn ibnc ibp ibpc vdd 0 ota_core
 
-* switch held on
-.subckt model_on a b vdd vss
-XS a vdd b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends model_on
+* residue load: channel wire and both comparators in reset, on ladder taps
+CWVOP vop 0 20f
+CWVON von 0 20f
+Vr11 r11 0 1.1
+Vr10 r10 0 1.0
+Vr09 r09 0 0.9
+Vr08 r08 0 0.8
+Vr07 r07 0 0.7
+Vcclk cclk 0 0
+Venm enm 0 0
+Venb enb 0 0
+Vsnorm snorm 0 {vdd}
+Vszero szero 0 0
+Vsplus splus 0 0
+Vsminus sminus 0 0
+XUP vop von r11 r10 r09 r08 r07 cclk enm enb snorm szero splus sminus up b vdd 0 comparator
+XDN von vop r11 r10 r09 r08 r07 cclk enm enb snorm szero splus sminus dn bdn vdd 0 comparator
 
-* Open reset switch as a back-to-back PMOS pseudo-resistor, which gives the
-* summing node its DC level. Its noise lies below 1 Hz and is not integrated.
-.subckt model_off a b vdd vss
-XPa a a m m sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPb b b m m sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends model_off
+* The summing nodes have no DC path in either configuration, so the bench
+* adds one from each output, outside the cell. The switches' junctions leak
+* about 15 pA from a summing node at ss_hot, which a pseudo-resistor carries
+* only with 0.5 V across it, so a 2 GOhm resistor is used. Its pole with Cf
+* lies near 270 Hz, below the integrated band, and its noise counts with the
+* bench's own.
+Rdc_p xp vop 2g
+Rdc_n xn von 2g
 
-* one side of the stage in amplify, loads as in the settling bench
-.subckt model_side o x ref vcm vdd vss
-XCf o x sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-XCs x b sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-XSs b ref vdd vss model_on
-XCh o t sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32
-XSh t vcm vdd vss model_on
-XSr x o vdd vss model_off
-XCc o vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-Cw o vss 50f
-Cx x vss 100f
-.ends model_side
-Xside_p op xp refp vcm vdd 0 model_side
-Xside_n on xn refn vcm vdd 0 model_side
+* switch gates, amplify with d = 0: tx, bfo, hv and dz on
+Vtv tv 0 0
+Vtx tx 0 {vdd}
+Vbi bi 0 0
+Vbib bib 0 {vdd}
+Vbt bt 0 0
+Vbtb btb 0 {vdd}
+Vbso bso 0 0
+Vbsob bsob 0 {vdd}
+Vbfo bfo 0 {vdd}
+Vbfob bfob 0 0
+Vdpp_b dpp_b 0 {vdd}
+Vdnp dnp 0 0
+Vdpn_b dpn_b 0 {vdd}
+Vdnn dnn 0 0
+Vdz dz 0 {vdd}
+Vbfc bfc 0 0
+Vhv hv 0 {vdd}
+Vhx hx 0 0
+Vxo xo 0 0
+Vxob xob 0 {vdd}
 
 .control
 set num_threads=1
-
-* The default solver is kept, because KLU breaks .noise.
-op
-noise v(op,on) vref_p dec 20 1k 10g
-
-* The spectrum is written out and integrated by the model. The integrated
-* onoise_total read 4e-4 V^2 where the same spectrum integrates to 1.6e-7 V^2.
-setplot noise1
 set wr_singlescale
 set wr_vecnames
-wrdata noise.txt onoise_spectrum
+
+* The default solver is kept, because KLU breaks .noise. With a summary every
+* point, the noise plot holds a column in V/sqrt(Hz) for each noise source of
+* each device beside onoise_spectrum, and the model splits the total by them.
+op
+let high = v(vdd)
+set supply = $&high
+let amplify_summing_mv = 1000 * (v(xp) - v(vop) + v(xn) - v(von)) / 2
+print amplify_summing_mv
+noise v(vop,von) vin_p dec 20 1k 10g 1
+setplot noise1
+wrdata amplify_noise.txt all
+
+* transfer: tv, bso, bfo and hx on
+alter vtx dc = 0
+alter vhv dc = 0
+alter vdz dc = 0
+alter vtv dc = $supply
+alter vhx dc = $supply
+alter vbso dc = $supply
+alter vbsob dc = 0
+op
+let transfer_summing_mv = 1000 * (v(xp) - v(vop) + v(xn) - v(von)) / 2
+print transfer_summing_mv
+noise v(vop,von) vin_p dec 20 1k 10g 1
+setplot noise3
+wrdata transfer_noise.txt all
 .endc
 .end

@@ -71,6 +71,9 @@ def figures(parameters, seed):
         "radix_code": radix_code,
         "noise_estimate_v2": input_noise(stage),
         "amp_noise_estimate_v2": parameters.amp_noise_v2,
+        "transfer_noise_estimate_v2": parameters.transfer_noise_v2,
+        "amp_noise_other_estimate_v2": parameters.noise_totals["amplify"] - parameters.amp_noise_v2,
+        "transfer_noise_other_estimate_v2": parameters.noise_totals["transfer"] - parameters.transfer_noise_v2,
         "cs_over_cf_p": capacitors["cs_p"] / capacitors["cf_p"],
         "cs_over_cf_n": capacitors["cs_n"] / capacitors["cf_n"],
         "cs_ff": (capacitors["cs_p"] + capacitors["cs_n"]) * 0.5e15,
@@ -106,6 +109,8 @@ def main():
         return 1
 
     print("# model figures; noise figures are estimates from .noise and kT/C")
+    print("# amp and transfer noise: output noise of the OTA core with its bias, which the model takes, and of")
+    print("# the other devices (switches, comparators, bench resistors), which kT/C counts instead")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     for name, seconds in parameters.seconds.items():

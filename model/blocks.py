@@ -43,9 +43,11 @@ class Parameters:
     temperature: float
     capacitors: dict
     staircase: Staircase
-    amp_noise_v2: float
+    amp_noise_v2: float          # output noise of the OTA core and its bias, amplify configuration
+    transfer_noise_v2: float     # the same in the transfer configuration, where Cs and Cf sample the output
     offsets: Offsets
     seconds: dict = field(default_factory=dict)
+    noise_totals: dict = field(default_factory=dict)    # output noise of every device, by configuration
 
 
 def run_deck(name, deck, header, netlist, folder, outputs=()):
@@ -154,8 +156,21 @@ def amplifier(header, netlist, folder):
     return staircase_of(read_columns(os.path.join(folder, "amplify.txt")), schedule, ratio)
 
 
+# noise sources of the OTA core and its bias, by instance in the noise deck
+AMPLIFIER_INSTANCES = ("xota", "xbias")
+NOISE_CONFIGURATIONS = ("amplify", "transfer")
+# The summing nodes' DC path leaves them this far below the outputs at most.
+SUMMING_DROP = 0.1
+
+
 def integrated_noise(columns, low=1e3):
-    """Output noise power in V^2 from an onoise_spectrum column in V/sqrt(Hz), from low upward."""
+    """Output noise power in V^2 from low upward: the total, and the part of the OTA core and its bias.
+
+    The columns are spectra in V/sqrt(Hz): onoise_spectrum, and the one that ngspice writes for each noise
+    source of each device when the analysis gives a summary at every point, such as
+    onoise.m.xota.x3.msky130_fd_pr__nfet_01v8.id. A column whose name begins another's is the device's own
+    sum and is left out, so that every source counts once. The sources must add up to the total.
+    """
     for name in ("frequency", "onoise_spectrum"):
         if name not in columns:
             raise MeasureError(f"the noise run wrote no column {name}")
@@ -165,13 +180,56 @@ def integrated_noise(columns, low=1e3):
         raise MeasureError("the noise spectrum is short, negative or not a number")
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError("the noise spectrum's frequencies do not rise")
+
+    names = [name for name in columns if name.startswith("onoise") and name != "onoise_spectrum"]
+    sums = {name[:end] for name in names for end, letter in enumerate(name) if letter in "._"}
+    sources = [name for name in names if name not in sums]
+    if not sources:
+        raise MeasureError("the noise run wrote no noise source of a device")
+    power = {name: np.asarray(columns[name], dtype=float) ** 2 for name in sources}
+    if any(values.shape != frequency.shape or not np.all(np.isfinite(values)) for values in power.values()):
+        raise MeasureError("a noise source's spectrum is short or not a number")
+    summed = sum(power.values())
+    if not np.allclose(summed, density ** 2, rtol=1e-3, atol=0):
+        worst = float(np.max(np.abs(summed / np.maximum(density ** 2, 1e-300) - 1)))
+        raise MeasureError(f"the noise sources add up to the total only within {worst:.3g}")
+
+    def instance(name):
+        device = name[len("onoise") + 1:].split(".")
+        return device[1] if len(device) > 2 else ""
+
+    amplifier = sum(values for name, values in power.items() if instance(name) in AMPLIFIER_INSTANCES)
+    if np.isscalar(amplifier):
+        raise MeasureError(f"the noise run wrote no source of {' or '.join(AMPLIFIER_INSTANCES)}")
     keep = frequency >= low
-    return float(np.trapezoid(density[keep] ** 2, frequency[keep]))
+    return (float(np.trapezoid(density[keep] ** 2, frequency[keep])),
+            float(np.trapezoid(amplifier[keep], frequency[keep])))
 
 
 def amplifier_noise(header, netlist, folder):
-    run_deck("model_noise", os.path.join(BENCHES, "model_noise.sp"), header, netlist, folder, outputs=["noise.txt"])
-    return integrated_noise(read_columns(os.path.join(folder, "noise.txt")))
+    """(total, OTA core's) output noise in V^2 of the MDAC's amplify and transfer configurations."""
+    outputs = [f"{configuration}_noise.txt" for configuration in NOISE_CONFIGURATIONS]
+    log = run_deck("model_noise", os.path.join(BENCHES, "model_noise.sp"), header, netlist, folder,
+                   outputs=outputs)
+    levels = figures(log, [f"{configuration}_summing_mv" for configuration in NOISE_CONFIGURATIONS],
+                     "model_noise.sp")
+    if any(abs(level) > SUMMING_DROP * 1e3 for level in levels.values()):
+        raise MeasureError(f"model_noise.sp holds the summing nodes away from the outputs: {levels}")
+
+    result = {}
+    for configuration, output in zip(NOISE_CONFIGURATIONS, outputs):
+        path = os.path.join(folder, output)
+        # wrdata writes the frequency twice, as the scale and as a vector of the plot
+        try:
+            with open(path) as handle:
+                names = handle.readline().lower().split()
+            values = np.loadtxt(path, skiprows=1, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"cannot read {path}: {error}")
+        if values.shape[1] != len(names):
+            raise MeasureError(f"{path} has {values.shape[1]} columns for {len(names)} names")
+        result[configuration] = integrated_noise({name: values[:, index] for index, name in enumerate(names)})
+    return result
 
 
 OFFSET_NAMES = {"up_norm": "offset_up_norm_mv", "dn_norm": "offset_dn_norm_mv", "up_zero": "offset_up_zero_mv",
@@ -202,8 +260,9 @@ def measure(header, netlist, folder):
     noise = timed("noise", amplifier_noise)
     offsets = timed("comparator", comparator_offsets)
     return Parameters(corner=corner_name(header), temperature=header_value(header, "temp") + 273.15,
-                      capacitors=capacitor_values, staircase=staircase, amp_noise_v2=noise, offsets=offsets,
-                      seconds=seconds)
+                      capacitors=capacitor_values, staircase=staircase, amp_noise_v2=noise["amplify"][1],
+                      transfer_noise_v2=noise["transfer"][1], offsets=offsets, seconds=seconds,
+                      noise_totals={configuration: total for configuration, (total, _) in noise.items()})
 
 
 def save(parameters, path):
@@ -212,7 +271,8 @@ def save(parameters, path):
                  for name, value in vars(parameters.staircase).items()}
     record = {"corner": parameters.corner, "temperature": parameters.temperature,
               "capacitors": parameters.capacitors, "staircase": staircase,
-              "amp_noise_v2": parameters.amp_noise_v2, "offsets": vars(parameters.offsets),
+              "amp_noise_v2": parameters.amp_noise_v2, "transfer_noise_v2": parameters.transfer_noise_v2,
+              "noise_totals": parameters.noise_totals, "offsets": vars(parameters.offsets),
               "seconds": parameters.seconds}
     with open(path, "w") as handle:
         json.dump(record, handle, indent=1)
@@ -225,7 +285,8 @@ def load(path):
                                  for name, value in record["staircase"].items()})
         return Parameters(corner=record["corner"], temperature=record["temperature"],
                           capacitors=record["capacitors"], staircase=staircase,
-                          amp_noise_v2=record["amp_noise_v2"], offsets=Offsets(**record["offsets"]),
+                          amp_noise_v2=record["amp_noise_v2"], transfer_noise_v2=record["transfer_noise_v2"],
+                          noise_totals=record["noise_totals"], offsets=Offsets(**record["offsets"]),
                           seconds=record.get("seconds", {}))
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise MeasureError(f"cannot read model parameters from {path}: {error}")

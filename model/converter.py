@@ -76,6 +76,7 @@ def stage_from(parameters):
         sampling_noise=thermal_noise(parameters.temperature, sampling_p, sampling_n),
         hold_noise=thermal_noise(parameters.temperature, capacitors["ch_p"], capacitors["ch_n"]),
         amplifier_noise=float(np.sqrt(parameters.amp_noise_v2)),
+        transfer_noise=float(np.sqrt(parameters.transfer_noise_v2)),
         track_time=SOURCE_RESISTANCE * (sampling_p + sampling_n) / 2,
     )
 
@@ -119,8 +120,9 @@ def cycle_gain(stage, level=0.1):
 def input_noise(stage):
     """Input-referred noise power of a conversion frame, from the noise that each operation adds."""
     per_cycle = stage.amplifier_noise ** 2 + stage.hold_noise ** 2
+    resampling = stage.sampling_noise ** 2 + stage.transfer_noise ** 2
     total = stage.sampling_noise ** 2
     for k in range(1, CONVERT_CYCLES + 1):
-        resampled = stage.sampling_noise ** 2 if k < CONVERT_CYCLES else 0.0
+        resampled = resampling if k < CONVERT_CYCLES else 0.0
         total += (per_cycle + resampled) / stage.gain ** (2 * k)
     return total

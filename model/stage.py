@@ -48,6 +48,7 @@ class Stage:
     sampling_noise: float = 0.0         # rms, kT/C of Cs + Cf on both halves
     hold_noise: float = 0.0             # rms, kT/C of CH on both halves
     amplifier_noise: float = 0.0        # rms at the output, amplify configuration
+    transfer_noise: float = 0.0         # rms at the output, transfer configuration, as Cs and Cf sample it
     track_time: float = 0.0             # time constant of the input through its source
 
     @property
@@ -100,8 +101,8 @@ def amplify(sampled, sampled_common, previous, decision, stage, rng=None):
 
 
 def resample(output, stage, rng=None):
-    """Cs and Cf sample the held output for the next cycle."""
-    return output + noise(output.size, stage.sampling_noise, rng)
+    """Cs and Cf sample the held output for the next cycle, with their kT/C and the OTA's noise while they do."""
+    return output + noise(output.size, np.hypot(stage.sampling_noise, stage.transfer_noise), rng)
 
 
 def decide(residue, offsets):

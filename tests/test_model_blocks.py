@@ -79,7 +79,8 @@ def synthetic_parameters():
     capacitors = {"cs_p": 300e-15, "cf_p": 300e-15, "cs_n": 300e-15, "cf_n": 300e-15, "ch_p": 600e-15,
                   "ch_n": 600e-15}
     return Parameters(corner="test", temperature=358.15, capacitors=capacitors, staircase=synthetic_staircase(),
-                      amp_noise_v2=1e-7, offsets=Offsets())
+                      amp_noise_v2=1e-7, transfer_noise_v2=4e-8, offsets=Offsets(),
+                      noise_totals={"amplify": 1.3e-7, "transfer": 6e-8})
 
 
 def test_stage_from_a_known_amplifier():
@@ -90,6 +91,7 @@ def test_stage_from_a_known_amplifier():
     amplify_slope = 2 / (1 + 1 / (BETA * GAIN)) - np.exp(-SETTLE_TIME / TAU)
     assert cycle_gain(stage) == pytest.approx(amplify_slope / (1 + 1 / GAIN), abs=2e-5)
     assert stage.amplifier_noise == pytest.approx(np.sqrt(1e-7))
+    assert stage.transfer_noise == pytest.approx(np.sqrt(4e-8))
 
 
 def test_dc_codes_of_a_known_amplifier():
@@ -107,6 +109,8 @@ def test_parameters_survive_a_file(tmp_path):
     again = load(tmp_path / "parameters.json")
     assert again.staircase.error == pytest.approx(parameters.staircase.error)
     assert again.offsets == parameters.offsets and again.capacitors == parameters.capacitors
+    assert again.transfer_noise_v2 == parameters.transfer_noise_v2
+    assert again.noise_totals == parameters.noise_totals
     (tmp_path / "broken.json").write_text("{")
     with pytest.raises(MeasureError):
         load(tmp_path / "broken.json")
@@ -125,23 +129,58 @@ def test_figures_refuse_missing_or_garbled_values(log):
         figures(log, ["cs_p"], "deck")
 
 
+OTA_SOURCE = "onoise.m.xota.x3.msky130_fd_pr__nfet_01v8"
+SWITCH_SOURCE = "onoise.m.xmdac.xp.xstx.xmn.msky130_fd_pr__nfet_01v8_lvt"
+RESISTOR = "onoise_rdc_p"
+
+
+def noise_columns(frequency, ota, switch, resistor):
+    """A noise plot as ngspice writes it: the total, each device's sum and each of its sources, in V/sqrt(Hz)."""
+    columns = {"frequency": list(frequency), "inoise_spectrum": list(frequency * 0 + 1.0),
+               "onoise_spectrum": list(np.sqrt(ota ** 2 + switch ** 2 + resistor ** 2))}
+    for device, density in ((OTA_SOURCE, ota), (SWITCH_SOURCE, switch)):
+        columns[device] = list(density)
+        columns[device + ".id"] = list(density * np.sqrt(0.75))
+        columns[device + ".1overf"] = list(density * np.sqrt(0.25))
+    columns[RESISTOR] = list(resistor)
+    columns[RESISTOR + "_thermal"] = list(resistor)
+    columns[RESISTOR + "_1overf"] = list(resistor * 0)
+    return columns
+
+
 def test_integrated_noise_of_a_white_spectrum():
     frequency = np.logspace(3, 9, 121)
-    density = np.full_like(frequency, 1e-8)
-    power = integrated_noise({"frequency": list(frequency), "onoise_spectrum": list(density)})
-    assert power == pytest.approx(1e-16 * (1e9 - 1e3), rel=1e-3)
+    flat = np.full_like(frequency, 1e-8)
+    total, amplifier = integrated_noise(noise_columns(frequency, flat, flat / 2, flat / 10))
+    assert total == pytest.approx(1.26e-16 * (1e9 - 1e3), rel=1e-3)
+    assert amplifier == pytest.approx(1e-16 * (1e9 - 1e3), rel=1e-3)
 
 
 def test_integrated_noise_of_a_single_pole():
     # 1e-8 V/sqrt(Hz) through a 1 MHz pole integrates to (pi/2) 1e-16 1e6
     frequency = np.logspace(3, 11, 801)
     density = 1e-8 / np.sqrt(1 + (frequency / 1e6) ** 2)
-    power = integrated_noise({"frequency": list(frequency), "onoise_spectrum": list(density)})
-    assert power == pytest.approx(np.pi / 2 * 1e-10, rel=0.02)
+    total, amplifier = integrated_noise(noise_columns(frequency, density, density * 0, density * 0))
+    assert total == pytest.approx(np.pi / 2 * 1e-10, rel=0.02) and amplifier == pytest.approx(total)
+
+
+def test_integrated_noise_refuses_sources_that_miss_the_total():
+    frequency = np.logspace(3, 9, 121)
+    flat = np.full_like(frequency, 1e-8)
+    columns = noise_columns(frequency, flat, flat / 2, flat / 10)
+    del columns[SWITCH_SOURCE + ".1overf"]
+    with pytest.raises(MeasureError):
+        integrated_noise(columns)
+    columns = noise_columns(frequency, flat, flat / 2, flat / 10)
+    for name in [name for name in columns if name.startswith(OTA_SOURCE)]:
+        columns[name.replace("xota", "xotb")] = columns.pop(name)
+    with pytest.raises(MeasureError):
+        integrated_noise(columns)
 
 
 @pytest.mark.parametrize("columns", [{"frequency": [1, 2]}, {"frequency": list(range(20)), "onoise_spectrum": [1] * 19 + [-1]},
-                                     {"frequency": list(range(20, 0, -1)), "onoise_spectrum": [1] * 20}])
+                                     {"frequency": list(range(20, 0, -1)), "onoise_spectrum": [1] * 20},
+                                     {"frequency": list(range(1, 21)), "onoise_spectrum": [1] * 20}])
 def test_integrated_noise_refuses_garbage(columns):
     with pytest.raises(MeasureError):
         integrated_noise(columns)

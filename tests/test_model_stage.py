@@ -6,8 +6,8 @@ import pytest
 from model import arithmetic, metrics
 from model.calibration_noise import spread
 from model.converter import calibrate, convert, cycle_gain, input_noise
-from model.stage import (REFERENCE, Curve, Offsets, Stage, amplify, decide, frame, hold, ideal_stage, strobe,
-                         thermal_noise)
+from model.stage import (REFERENCE, Curve, Offsets, Stage, amplify, decide, frame, hold, ideal_stage, resample,
+                         strobe, thermal_noise)
 
 LSB = 2 * REFERENCE / 1024
 
@@ -69,6 +69,16 @@ def test_input_noise_refers_each_cycle_through_the_gain():
     assert input_noise(stage) == pytest.approx(sum(1e-6 / 4 ** k for k in range(1, 10)))
     stage = Stage(sampling_noise=1e-3)
     assert input_noise(stage) == pytest.approx(1e-6 * (1 + sum(1 / 4 ** k for k in range(1, 9))))
+    # the transfer configuration's noise joins Cs and Cf as they sample clocks 1 to 9
+    stage = Stage(transfer_noise=1e-3)
+    assert input_noise(stage) == pytest.approx(sum(1e-6 / 4 ** k for k in range(1, 9)))
+
+
+def test_resample_adds_the_transfer_noise_to_kt_over_c():
+    stage = Stage(sampling_noise=3e-4, transfer_noise=4e-4)
+    sampled = resample(np.zeros(20000), stage, np.random.default_rng(1))
+    assert np.std(sampled) == pytest.approx(5e-4, rel=0.02)
+    assert np.all(resample(np.zeros(4), stage) == 0)
 
 
 # frames and codes
