@@ -10,8 +10,8 @@ Vref_n vrefn 0 0.5
 Ibias vdd ibias 5u
 Xbias ibias vdd vdd 0 ibn ibnc ibp ibpc bias
 
-* input and calibration taps, switched off in both configurations; the
-* analysis needs an input source only for its name
+* input and calibration taps, switched off in both configurations
+* The analysis names Vin_p as its input, but only the output noise is used.
 Vin_p inp 0 dc 0.9 ac 1
 Vin_n inn 0 0.9
 Vtap_p tapp 0 1.0
@@ -42,9 +42,9 @@ XDN von vop r11 r10 r09 r08 r07 cclk enm enb snorm szero splus sminus dn bdn vdd
 * The summing nodes have no DC path in either configuration, so the bench
 * adds one from each output, outside the cell. The switches' junctions leak
 * about 15 pA from a summing node at ss_hot, which a pseudo-resistor carries
-* only with 0.5 V across it, so a 2 GOhm resistor is used. Its pole with Cf
-* lies near 270 Hz, below the integrated band, and its noise counts with the
-* bench's own.
+* only with 0.5 V across it, so a 2 GOhm resistor is used and drops about
+* 30 mV. Its pole with Cf lies near 270 Hz, below the integrated band, and
+* its noise counts with the bench's own.
 Rdc_p xp vop 2g
 Rdc_n xn von 2g
 

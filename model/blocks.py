@@ -156,13 +156,6 @@ def amplifier(header, netlist, folder):
     return staircase_of(read_columns(os.path.join(folder, "amplify.txt")), schedule, ratio)
 
 
-# noise sources of the OTA core and its bias, by instance in the noise deck
-AMPLIFIER_INSTANCES = ("xota", "xbias")
-NOISE_CONFIGURATIONS = ("amplify", "transfer")
-# The summing nodes' DC path leaves them this far below the outputs at most.
-SUMMING_DROP = 0.1
-
-
 def integrated_noise(columns, low=1e3):
     """Output noise power in V^2 from low upward: the total, and the part of the OTA core and its bias.
 
@@ -204,6 +197,13 @@ def integrated_noise(columns, low=1e3):
     keep = frequency >= low
     return (float(np.trapezoid(density[keep] ** 2, frequency[keep])),
             float(np.trapezoid(amplifier[keep], frequency[keep])))
+
+
+# noise sources of the OTA core and its bias, by instance in the noise deck
+AMPLIFIER_INSTANCES = ("xota", "xbias")
+NOISE_CONFIGURATIONS = ("amplify", "transfer")
+# The noise deck's DC path may hold a summing node this far from its output, in V.
+SUMMING_DROP = 0.1
 
 
 def amplifier_noise(header, netlist, folder):

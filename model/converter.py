@@ -118,7 +118,10 @@ def cycle_gain(stage, level=0.1):
 
 
 def input_noise(stage):
-    """Input-referred noise power of a conversion frame, from the noise that each operation adds."""
+    """Input-referred noise power of a conversion frame, from the noise that each operation adds.
+
+    The OTA's noise counts once in the amplify configuration and once as Cs and Cf sample the held output.
+    """
     per_cycle = stage.amplifier_noise ** 2 + stage.hold_noise ** 2
     resampling = stage.sampling_noise ** 2 + stage.transfer_noise ** 2
     total = stage.sampling_noise ** 2

@@ -47,8 +47,8 @@ class Stage:
     offsets: Offsets = Offsets()
     sampling_noise: float = 0.0         # rms, kT/C of Cs + Cf on both halves
     hold_noise: float = 0.0             # rms, kT/C of CH on both halves
-    amplifier_noise: float = 0.0        # rms at the output, amplify configuration
-    transfer_noise: float = 0.0         # rms at the output, transfer configuration, as Cs and Cf sample it
+    amplifier_noise: float = 0.0        # rms at the output, amplify configuration, OTA core alone
+    transfer_noise: float = 0.0         # the same in the transfer configuration, as Cs and Cf sample it
     track_time: float = 0.0             # time constant of the input through its source
 
     @property
