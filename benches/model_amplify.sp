@@ -18,11 +18,23 @@ Rin_p in_s inp 1k
 Rin_n in_s inn 1k
 Vtap tap 0 0.9
 
-* channel wire and comparator inputs on each output
-Cwp op 0 20f
-Cwn on 0 20f
-XCcp op 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-XCcn on 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+* residue load: channel wire and both comparators in reset, on ladder taps
+CWVOP op 0 20f
+CWVON on 0 20f
+Vr11 r11 0 1.1
+Vr10 r10 0 1.0
+Vr09 r09 0 0.9
+Vr08 r08 0 0.8
+Vr07 r07 0 0.7
+Vcclk cclk 0 0
+Venm enm 0 0
+Venb enb 0 0
+Vsnorm snorm 0 {vdd}
+Vszero szero 0 0
+Vsplus splus 0 0
+Vsminus sminus 0 0
+XUP op on r11 r10 r09 r08 r07 cclk enm enb snorm szero splus sminus up b vdd 0 comparator
+XDN on op r11 r10 r09 r08 r07 cclk enm enb snorm szero splus sminus dn bdn vdd 0 comparator
 
 * amplify: Cf from the output to the summing node, CH loading the output to VCM
 Vtv tv 0 0

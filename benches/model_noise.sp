@@ -1,14 +1,20 @@
-Residue amplifier output noise of the MDAC in its amplify and transfer configurations, for the converter model
+Noise that the MDAC's sampling capacitors keep in its amplify and transfer configurations, for the converter model
 
-* supplies, references and bias
+* Stage as in the channel. The cell, the core and the bias come first and in the amplify deck's order, so
+* that they draw the same mismatch as there.
+XMDAC inp inn vcm vrefp vrefn tapp tapn xp xn vop von tv tx bi bib bt btb bso bsob bfo bfob dpp_b dnp dpn_b dnn
++ dz bfc hv hx xo xob vdd 0 mdac
+XOTA xn xp vop von vop von vcm ibn ibnc ibp ibpc vdd 0 ota_core
+Ibias vdd ibias 5u
+Xbias ibias vdd vdd 0 ibn ibnc ibp ibpc bias
+
+* supplies and references
 Vdd vdd 0 {vdd}
 Vcm_src vcm_s 0 0.9
 Rcm vcm_s vcm 50
 Ccm vcm 0 10n
 Vref_p vrefp 0 1.3
 Vref_n vrefn 0 0.5
-Ibias vdd ibias 5u
-Xbias ibias vdd vdd 0 ibn ibnc ibp ibpc bias
 
 * input and calibration taps, switched off in both configurations
 * The analysis names Vin_p as its input, but only the output noise is used.
@@ -17,9 +23,13 @@ Vin_n inn 0 0.9
 Vtap_p tapp 0 1.0
 Vtap_n tapn 0 0.8
 
-* stage as in the channel
-XMDAC inp inn vcm vrefp vrefn tapp tapn xp xn vop von tv tx bi bib bt btb bso bsob bfo bfob dpp_b dnp dpn_b dnn dz bfc hv hx xo xob vdd 0 mdac
-XOTA xn xp vop von vop von vcm ibn ibnc ibp ibpc vdd 0 ota_core
+* Sampled noise. CH keeps its voltage when hv opens at the end of amplify, and Cs with Cf keep theirs
+* when tv opens at the end of transfer. Each switch filters the output's noise before its capacitor, so
+* the analysis reads the voltage across the capacitors and not the output.
+Ehold_p hold_p 0 vop xmdac.xp.hb 1
+Ehold_n hold_n 0 von xmdac.xn.hb 1
+Bsample_p sample_p 0 v = (v(xmdac.xp.bs) + v(xmdac.xp.bf))/2 - v(xmdac.xp.t)
+Bsample_n sample_n 0 v = (v(xmdac.xn.bs) + v(xmdac.xn.bf))/2 - v(xmdac.xn.t)
 
 * residue load: channel wire and both comparators in reset, on ladder taps
 CWVOP vop 0 20f
@@ -83,7 +93,7 @@ let high = v(vdd)
 set supply = $&high
 let amplify_summing_mv = 1000 * (v(xp) - v(vop) + v(xn) - v(von)) / 2
 print amplify_summing_mv
-noise v(vop,von) vin_p dec 20 1k 10g 1
+noise v(hold_p,hold_n) vin_p dec 20 1k 10g 1
 setplot noise1
 wrdata amplify_noise.txt all
 
@@ -98,7 +108,7 @@ alter vbsob dc = 0
 op
 let transfer_summing_mv = 1000 * (v(xp) - v(vop) + v(xn) - v(von)) / 2
 print transfer_summing_mv
-noise v(vop,von) vin_p dec 20 1k 10g 1
+noise v(sample_p,sample_n) vin_p dec 20 1k 10g 1
 setplot noise3
 wrdata transfer_noise.txt all
 .endc
