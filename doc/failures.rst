@@ -462,3 +462,53 @@ varied on copies of the tree (signoff sim signoff/review.toml modes --corner ff_
 The figure does not follow the fingering in one direction, and none of the three meets the row, so the
 drawing was kept and the row is listed in signoff/pending with these figures. The earlier notes on the
 ladder taps found the same figure not monotonic in the tap capacitance either.
+
+Model decks on two mismatch draws of one cell
+---------------------------------------------
+
+The first amplify deck on the MDAC cell placed the bias before the cell. Its Cs then read 340.17 fF
+where the capacitor deck's read 339.95 fF in the same ss_hot sample, and the OTA's summing-node offset
+read −7.8 mV where the noise deck's core had another draw. ngspice draws mismatch in the order of the
+instances, so a deck's order decides which sample each block gets. The cell, ota_core and the bias now
+come first and in the same order in the amplify and noise decks, the capacitor deck prints the MIM values
+of its one instance, and the model stops when the amplify deck's differ (model/blocks.py).
+
+Common mode after the ends of the staircase
+-------------------------------------------
+
+With the staircase on the cell, the common mode at the end of a clock jumped to +51, +73 and +67 mV over
+the clocks after the walk reached −1 V at ff_cold (ff_cold sample 1, 2026-12-26), and by up to 9 mV at
+ss_hot. At ±1 V one output sits at 0.4 V and the other at 1.4 V, and the CMFB needs several clocks to
+recover. Such points are left out of the model's curves by their move from one clock end to the next
+(more than 5 mV), and the swing is still read from every point. The converter's residues stay within
+about ±0.85 V.
+
+Summing node of the noise deck pulled off its output
+----------------------------------------------------
+
+The first noise deck on the cell kept the back-to-back PMOS pseudo-resistor of the old deck as the summing
+node's DC path, and the OTA inputs sat 0.49 V below their outputs at ss_hot. The cell's switches leak
+about 15 pA from each summing node through their junctions, which the pseudo-resistor carries only with
+0.5 V across it. A 2 GΩ resistor outside the cell now drops about 31 mV, its pole with Cf lies near
+270 Hz, and the model stops when the deck prints more than 100 mV. With 1 or 5 GΩ the OTA's share of the
+noise moved by less than 1.2 %.
+
+Switch gates off in the transfer noise run
+------------------------------------------
+
+The first transfer run of the noise deck showed a peak near 100 kHz. The supply level for the gates had
+been taken into a vector of the operating-point plot, which no longer existed once the noise plot was
+current, so it expanded to 0, every switch was off and the top plates floated. The level is now kept in
+a shell variable right after the operating point.
+
+Output noise counted where the capacitors keep less
+---------------------------------------------------
+
+The first model with the transfer configuration's noise took both noise figures at the OTA output. The
+OTA's share read 1.70·10⁻⁷ V² in amplify and 1.16·10⁻⁷ V² in transfer, and the model's SNDR fell to
+58.84 and 58.54 dB at ss_hot samples 1 and 2 (signoff sim signoff/adc.toml model --corner ss_hot
+--samples 2, 2026-12-26), below the stretch row's 59 dB. Each sampling switch and its capacitor filter the
+output's noise, and 26 % of the amplify spectrum lay above 100 MHz. The deck now reads the voltage across
+CH and across Cs and Cf. There the switches' share across CH is 1.6·10⁻⁸ V², the kT/CH that the model
+counts on its own, and the OTA's share is 1.05·10⁻⁷ V² in amplify and 5.0·10⁻⁸ V² in transfer. With the
+decks reordered as in the note above, the same command then gave 59.48 and 59.22 dB for samples 1 and 2.

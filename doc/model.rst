@@ -32,18 +32,23 @@ two halves. At the end of the 165 ns amplify window the output is
 
 β⁻¹·v_x0 is the offset that the OTA's summing node adds, e_L is the error of finite and compressing gain
 at the output's level, e_S is what a large step from the previous output leaves unsettled, and n_a is the
-amplifier's noise. The output is clipped at the largest swing that the staircase reached.
+amplifier's noise that CH keeps when its switch opens. The output is clipped at the largest swing that the
+staircase reached.
 
-Hold. CH in feedback gives h = r + v_x(h) + n_h with n_h² = kT/CH_p + kT/CH_n, and Cs and Cf sample
-h with n_s of their own.
+Hold. CH in feedback gives h = r + v_x(h) + n_h with n_h² = kT/CH_p + kT/CH_n. Cs and Cf sample h with
+n_s of their own and with n_t, the amplifier's noise in this transfer configuration that they keep when
+their switch opens.
 
 Decisions. d = +1 when h > V/4 + o_up, −1 when h < −V/4 + o_dn, else 0. The second strobe reads the last
 held residue against o_zero, V/2 + o_plus or −V/2 + o_minus as d10 is 0, +1 or −1.
 
 Calibration frames sample x = V/4 − 5 mV, the taps at VCM ± V/8 less the 2.5 mV a side by which the
 0.5 pF taps are still short when sampling ends (x = 0.195 V in the channel bench at tt, 2026-12-26), force
-d1 to 0 and to +1 and run 14 residue cycles. The pairs go through the logic's sums, E and weights, and conversion frames through its code
-assembly.
+d1 to 0 and to +1 and run 14 residue cycles. The pairs go through the logic's sums, E and weights, and
+conversion frames through its code assembly. The same 2.5 mV is used at every corner. Only the level of x
+depends on it, and tests/test_model_calibration.py shows that a droop of 0 or 5 mV moves the mean of
+eight seeded 16-pair estimates by less than a tenth of their spread, and a noiseless one-pair estimate by
+no more than its resolution of about 64 codes of E.
 
 Parameters
 ----------
@@ -62,13 +67,14 @@ whole-converter bench calls the same function at its own corner.
      - benches/model_capacitors.sp, the MDAC cell with every switch open
      - current into each plate at 1 MHz with the summing node driven, so overlap of the open switches counts
    * - e_L, e_S, v_x, c, β⁻¹, v_x0, swing
-     - benches/model_amplify.sp, ota_core and bias with the settling bench's amplify network
-     - a 38-clock staircase on the Cs bottom plates: a walk from −1 V to +1 V in 0.1 V steps gives e_L by
-       level, jumps between ±a gives e_S for steps of 0.2 to 0.9 V, and the end of each clock gives v_x
-       and c by level and β⁻¹ from the error against the summing node's move
-   * - n_a (estimate)
-     - benches/model_noise.sp, .noise of the amplify configuration with the default solver
-     - output spectrum from 1 kHz to 10 GHz, integrated by the model
+     - benches/model_amplify.sp, the MDAC cell in its amplify configuration with ota_core, bias and both
+       comparators in reset as the load
+     - a staircase on the Cs bottom plates through the DAC legs (table below)
+   * - n_a, n_t (estimates)
+     - benches/model_noise.sp, the same circuit in its amplify and its transfer configuration, .noise with
+       the default solver and a summary at every point
+     - spectrum of the voltage across CH (amplify) and across Cs and Cf (transfer) from 1 kHz to 10 GHz,
+       integrated by the model over the sources of the ota_core and bias devices alone
    * - comparator offsets
      - benches/comparator_offset.sp, the project's offset bench
      - trip points at +V/4, −V/4, 0, +V/2 and −V/2
@@ -76,12 +82,53 @@ whole-converter bench calls the same function at its own corner.
      - the capacitors above and the header's .temp
      -
 
-In a run of the noise deck at ss_hot on 2026-12-26, ngspice's own integrated noise (onoise_total) read
-4·10⁻⁴ V² for a spectrum that integrates to 1.6·10⁻⁷ V², so the noise deck writes the spectrum and the
-model integrates it. The amplifier noise and
+Every deck instantiates the project's MDAC cell, so a change to the cell moves the model. The capacitor
+deck's cell is the only instance in that deck, and the amplify and noise decks place the cell, ota_core
+and the bias first and in the same order. ngspice draws mismatch in the order of the instances, so the
+three decks simulate the same mismatch sample of these blocks, and the model stops when the MIM values of
+the amplify deck's cell differ from the capacitor deck's.
+
+The gates of the cell are held at DC, at the levels that circuits/drivers.spice gives each phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Switches on
+   * - amplify
+     - tx, bfo and hv, with the DAC legs of the decision (dpp_b and dnn for d = +1, dnp and dpn_b for
+       d = −1, dz for d = 0)
+   * - transfer
+     - tv, bso, bfo and hx
+
+The staircase runs a clock of 364 ns a level. The unity-gain reset is released at 100 ns, and the output
+is then held at zero for eight clocks while the CMFB starts. It walks up to +1 V, down to −1 V and back
+to zero in 0.1 V steps, which gives e_L by level from both directions, and then jumps between ±a for a of
+0.1 to 0.45 V, which gives e_S for steps of 0.2 to 0.9 V. The two reference pins carry 0.9 V ± half the
+target and the DAC legs follow its sign, so each leg passes the level that it passes in the converter.
+The end of each clock gives v_x and c by level, and β⁻¹ comes from the error against the summing node's
+move. The model stops when the common mode at the last two clock ends of the hold differs by more than
+0.5 mV, and leaves out every point whose common mode moved by more than 5 mV from the clock end before
+(``staircase_refused``). Such points follow the ±1 V ends of the walk, where the CMFB loses its grip for a
+few clocks at ff_cold. The swing is still read from every point.
+
+The sampled noise is read across the capacitors and not at the output, because each sampling switch
+filters the output's noise before its capacitor. The switches' share of that spectrum is kT/C, which the
+model counts on its own, so n_a and n_t take the sources of the ota_core and bias devices alone. ngspice
+writes one spectrum for each noise source of each device, the model checks that they add up to the total
+within 0.1 %, and the bench prints the remainder as ``amp_noise_other_estimate_v2`` and
+``transfer_noise_other_estimate_v2``. At ss_hot the remainder across CH is 1.6·10⁻⁸ V², near the
+1.5·10⁻⁸ V² of kT/CH on both halves (``signoff sim signoff/adc.toml model --corner ss_hot --samples 2``,
+2026-12-26). The open summing node has no DC path in an operating point, so the noise deck adds 2 GΩ from
+each summing node to its output outside the cell. The switches' junctions leak about 15 pA, which
+puts the summing node about 30 mV from the output, and the model stops when a deck prints more than
+100 mV.
+
+ngspice's own integrated noise (onoise_total) read 4·10⁻⁴ V² in one run at ss_hot for a spectrum that
+integrates to 1.6·10⁻⁷ V², so the model integrates the written spectra itself. The amplifier noise and
 everything derived from it are estimates, because ngspice has no periodic noise analysis. The model leaves
-out the comparators' noise and kickback, switch charge injection, the transfer configuration's own noise
-and settling, and the charge that the summing node's parasitic carries from one phase to the next.
+out the comparators' noise and kickback, switch charge injection, the transfer configuration's settling,
+and the charge that the summing node's parasitic carries from one phase to the next.
 
 Figures
 -------
@@ -90,9 +137,10 @@ The bench calibrates with 16 pairs and noise, converts a −1 dBFS sine of 819 p
 (49.98 kHz) for ``sndr_db``, and a noiseless ramp 40 mV past both ends with 32 conversions a code for
 ``dnl_lsb`` and ``inl_lsb`` (histogram, end-point line, 1/32 LSB resolution). Noise draws are seeded from
 SIGNOFF_SEED. The other figures are the calibrated ``epsilon`` (E/2²⁰), ``epsilon_stage`` (from the
-stage's cycle gain), ``noise_estimate_v2`` (input-referred), ``amp_noise_estimate_v2``, the capacitor
+stage's cycle gain), ``noise_estimate_v2`` (input-referred), ``amp_noise_estimate_v2`` and
+``transfer_noise_estimate_v2`` (n_a² and n_t²), the capacitor
 ratios, ``amp_gain_db``, ``inverse_beta``, the summing-node offset, ``settle_error_mv`` (the 0.8 V step at
-165 ns against the end of its clock), ``common_mode_mv`` and the five offsets.
+165 ns against the end of its clock), ``common_mode_mv``, ``staircase_refused`` and the five offsets.
 
 The model bench in the CI run of commit dcb83da (.ci/run on a fresh clone, empty HOME, 2026-12-26) gave
 these figures on the schematic MDAC, comparator, ladder and bias and the redrawn, extracted ota_core, 8
@@ -203,7 +251,8 @@ Calibration noise
 
 ``make calibration-noise`` (mk/model.mk) runs the block simulations of two ss_hot samples and 200 noise
 seeds of 16-pair calibration on each, and compares three sigma of the estimate's spread with the target of
-6.6·10⁻⁴ from the design review's R7. On 2026-12-26, on the redrawn core of commit 995f512, it gave:
+6.6·10⁻⁴ from the design review's R7. On 2026-12-26, with the amplify and noise decks on the MDAC cell and
+the transfer configuration's noise in the model (commit e244b43), it gave:
 
 .. list-table::
    :header-rows: 1
@@ -215,25 +264,23 @@ seeds of 16-pair calibration on each, and compares three sigma of the estimate's
      - Three sigma
      - Largest of 200
    * - 1
-     - 8.25e-8
-     - 8.91e-4
-     - 2.38e-4
-     - 7.14e-4
-     - 7.02e-4
+     - 7.61e-8
+     - 7.68e-4
+     - 2.39e-4
+     - 7.17e-4
+     - 7.85e-4
    * - 2
-     - 9.49e-8
-     - 1.63e-3
-     - 2.55e-4
-     - 7.65e-4
-     - 7.33e-4
+     - 7.73e-8
+     - 9.50e-4
+     - 2.41e-4
+     - 7.24e-4
+     - 7.92e-4
 
-The same run on the earlier drawing of the core (commit cd1e413, with the 0.5 pF ladder taps) gave
-7.70e-8 and 7.75e-8 V² of noise and 6.94e-4 and 6.98e-4 at three sigma. The redrawn core's amplifier
-output noise in the amplify configuration reads 1.74 and 2.12·10⁻⁷ V² in these two samples.
-
-Both miss the target, by 8 and 16 %, and the target exits with an error. The spread follows the noise
-estimate, which is above its budget. At the budget of 6·10⁻⁸ V² the same spread would scale to about
-2.0·10⁻⁴ sigma, inside the target.
+Earlier runs of the same command gave 7.14e-4 and 7.65e-4 on the redrawn core with the decks' own
+networks and the output's noise (commit 995f512), and 6.94e-4 and 6.98e-4 on the earlier drawing of the
+core (commit cd1e413). Both samples miss the target, by 9 and 10 %, and the target exits with an error.
+The spread follows the noise estimate, which is above its budget of 6·10⁻⁸ V². At the budget the same
+spread would scale to about 2.1·10⁻⁴ sigma, inside the target.
 
 Planted fault
 -------------
