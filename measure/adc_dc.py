@@ -3,7 +3,7 @@
 import os
 import sys
 
-from measure.codes import normal_frames
+from measure.codes import normal_frames, radix_code
 from measure.fit import MeasureError, best_fit_error
 from measure.modes import mode_figures
 from measure.power import average_power_uw
@@ -28,6 +28,7 @@ def figures(columns, vdd):
     result = {
         "power_uw": average_power_uw(columns["time"], drawn, vdd, start, stop),
         "fit_error_lsb": best_fit_error(inputs, codes),
+        "radix_code_transistor": radix_code(columns, vdd, [read for *_, read in frames]),
     }
     for number, (volts, code) in enumerate(zip(inputs, codes), 1):
         result[f"input{number}_mv"] = volts * 1000

@@ -4,6 +4,8 @@ import math
 
 from measure.fit import MeasureError
 
+RADIX_BITS = 16
+
 
 def crossings(times, values, level):
     """Times at which values rise through level, and at which they fall through it, interpolated."""
@@ -69,3 +71,25 @@ def normal_frames(columns, vdd):
         volts = value_at(times, columns["inp_source"], fall) - value_at(times, columns["inn_source"], fall)
         frames.append((volts, code, rise, read))
     return frames
+
+
+def radix_code(columns, vdd, moments):
+    """The calibration's radix code E, two's complement on radix0..radix15, equal at every moment given.
+
+    E holds from CAL_DONE until the next reset, so each moment must fall where CAL_DONE is high.
+    """
+    names = [f"xadc.radix{bit}" for bit in range(RADIX_BITS)]
+    if missing := [name for name in ["time", "cal_done"] + names if name not in columns]:
+        raise MeasureError(f"the run wrote no column {', '.join(missing)}")
+    if not moments:
+        raise MeasureError("no moment to read E at")
+    times = columns["time"]
+    codes = []
+    for moment in moments:
+        if not level_at(times, columns["cal_done"], moment, vdd):
+            raise MeasureError(f"E is read at {moment:.4g} s while CAL_DONE is low")
+        word = sum(level_at(times, columns[name], moment, vdd) << bit for bit, name in enumerate(names))
+        codes.append(word - (1 << RADIX_BITS) if word >> (RADIX_BITS - 1) else word)
+    if len(set(codes)) != 1:
+        raise MeasureError(f"E changes after CAL_DONE: {codes}")
+    return codes[0]

@@ -7,7 +7,7 @@ from measure.adc_dc import CONVERSIONS, all_figures
 from measure.deck import ROOT, signoff_paths, start
 from measure.fit import MeasureError
 from model.blocks import measure, save
-from model.converter import dc_codes
+from model.converter import dc_codes, dc_radix_code
 
 DECK = os.path.join(ROOT, "benches", "adc_dc.sp")
 INPUTS = [-0.72 + number * 1.44 / (CONVERSIONS - 1) for number in range(CONVERSIONS)]
@@ -29,6 +29,7 @@ def figures(folder, header, netlist, vdd):
         parameters = measure(header, netlist, blocks)
         save(parameters, os.path.join(blocks, "parameters.json"))
         model = dc_codes(parameters, INPUTS, pairs=1)
+        model_radix = dc_radix_code(parameters, pairs=1)
 
         status = ngspice.wait()
         if status != 0:
@@ -42,6 +43,8 @@ def figures(folder, header, netlist, vdd):
     for number, code in enumerate(model, 1):
         result[f"model_code{number}"] = code
     result["code_error_lsb"] = code_error(model, transistor)
+    result["radix_code_model"] = model_radix
+    result["radix_code_error"] = abs(result["radix_code_transistor"] - model_radix)
     return result
 
 

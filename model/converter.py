@@ -109,6 +109,12 @@ def dc_codes(parameters, inputs_volts, pairs=1):
     return [int(code) for code in convert(stage, np.asarray(inputs_volts, dtype=float), frame_weights)]
 
 
+def dc_radix_code(parameters, pairs=1):
+    """Noiseless E that the logic computes from the model's decisions in that many calibration pairs."""
+    radix_code, _ = calibrate(stage_from(parameters), pairs)
+    return radix_code
+
+
 def cycle_gain(stage, level=0.1):
     """Radix of one noiseless residue cycle (amplify, then hold on CH) around mid-scale with d = 0."""
     levels = np.array([-level, level])

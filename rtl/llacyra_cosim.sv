@@ -2,12 +2,14 @@
 `timescale 1ns / 1ps
 
 // The transistor testbench runs a 4-clock wait and one calibration pair.
+// E comes out of the calibration by a hierarchical read, so the product's
+// ports and its synthesized logic stay as they are.
 module llacyra_cosim #(
     parameter int WAIT_CLOCKS = 4,
     parameter int CAL_PAIRS   = 1
 ) (
     input  logic [5:0]  din,
-    output logic [16:0] dout
+    output logic [32:0] dout
 );
 
   logic [9:0] code;
@@ -33,5 +35,6 @@ module llacyra_cosim #(
   );
 
   assign dout[15:6] = code;
+  assign dout[32:17] = logic_core.calibration.radix_error;
 
 endmodule

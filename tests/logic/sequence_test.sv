@@ -22,14 +22,14 @@ module sequence_test;
 
   // COSIM_WRAPPER reaches the logic through the two vectors of llacyra_cosim
 `ifdef COSIM_WRAPPER
-  logic [16:0] vector_out;
+  logic [32:0] vector_out;
 
   llacyra_cosim dut (
       .din ({b, dn, up, en, rst_n, clk}),
       .dout(vector_out)
   );
 
-  assign {cal_done, dout, fp, frc, last, amp, cal, samp} = vector_out;
+  assign {cal_done, dout, fp, frc, last, amp, cal, samp} = vector_out[16:0];
   `define CORE dut.logic_core
 `else
   llacyra_logic #(
