@@ -3,7 +3,7 @@ import math
 import pytest
 
 from measure.adc_dc import figures, read_columns
-from measure.codes import normal_frames
+from measure.codes import normal_frames, radix_code
 from measure.fit import MeasureError, best_fit_error
 from measure.power import average_power_uw
 
@@ -72,16 +72,18 @@ def test_power_bad_window_fails(start, stop):
 
 # code reading
 
-def run(frames, vdd=1.8, clock=1.0, cal_frames=0, step=0.05):
+def run(frames, vdd=1.8, clock=1.0, cal_frames=0, step=0.05, radix=0):
     """Logic levels as the converter gives them. Frame f starts at S_f; samp is high from half a clock before
     S_f to half a clock after it, DOUT takes frame f's code when the next samp pulse ends, and cal is high over
-    a calibration frame. frames: (input, code) of normal frames."""
+    a calibration frame. E sits at zero until CAL_DONE and then at radix. frames: (input, code) of normal
+    frames."""
     length = 11 * clock
     kinds = [(True, None, 0.0)] * cal_frames + [(False, code, volts) for volts, code in frames] + [(False, 0, 0.0)]
     starts = [clock + number * length for number in range(len(kinds))]
     changes = [(starts[number + 1] + 0.5 * clock + 0.01 * clock, code)
                for number, (_, code, _) in enumerate(kinds[:-1]) if code is not None]
     names = ["time", "samp", "cal", "cal_done", "inp_source", "inn_source"] + [f"dout{bit}" for bit in range(10)]
+    names += [f"xadc.radix{bit}" for bit in range(16)]
     columns = {name: [] for name in names}
     time = 0.0
     while time <= starts[-1] + 2 * clock:
@@ -97,6 +99,9 @@ def run(frames, vdd=1.8, clock=1.0, cal_frames=0, step=0.05):
         columns["inn_source"].append(0.9 - volts / 2)
         for bit in range(10):
             columns[f"dout{bit}"].append(vdd * ((shown >> bit) & 1))
+        word = (radix if frame >= cal_frames else 0) & 0xFFFF
+        for bit in range(16):
+            columns[f"xadc.radix{bit}"].append(vdd * ((word >> bit) & 1))
         time += step * clock
     return columns
 
@@ -134,13 +139,62 @@ def test_codes_no_frames_fails():
         normal_frames(columns, 1.8)
 
 
+# radix code E
+
+def read_moments(columns):
+    return [read for *_, read in normal_frames(columns, 1.8)]
+
+
+@pytest.mark.parametrize("radix", [0, 1, 578, -1, -578, 2 ** 15 - 1, -2 ** 15])
+def test_radix_code_twos_complement(radix):
+    columns = run([(0.1, 5), (0.2, 6), (0.3, 7)], cal_frames=2, radix=radix)
+    assert radix_code(columns, 1.8, read_moments(columns)) == radix
+
+
+def test_radix_code_bit_order():
+    # 1 and 2^14 differ only in which end of the word is set
+    for radix in (1, 2 ** 14):
+        columns = run([(0.1, 5), (0.2, 6)], cal_frames=2, radix=radix)
+        assert radix_code(columns, 1.8, read_moments(columns)) == radix
+
+
+def test_radix_code_refuses_a_read_before_cal_done():
+    columns = run([(0.1, 5), (0.2, 6)], cal_frames=2, radix=300)
+    with pytest.raises(MeasureError):
+        radix_code(columns, 1.8, [0.5])
+
+
+def test_radix_code_refuses_a_change_after_cal_done():
+    columns = run([(0.1, 5), (0.2, 6), (0.3, 7)], cal_frames=2, radix=300)
+    moments = read_moments(columns)
+    times = columns["time"]
+    columns["xadc.radix0"] = [1.8 if time > moments[-1] - 1 else level
+                              for time, level in zip(times, columns["xadc.radix0"])]
+    with pytest.raises(MeasureError):
+        radix_code(columns, 1.8, moments)
+
+
+def test_radix_code_refuses_a_missing_bit_or_a_half_level():
+    columns = run([(0.1, 5), (0.2, 6)], cal_frames=2, radix=300)
+    moments = read_moments(columns)
+    del columns["xadc.radix15"]
+    with pytest.raises(MeasureError):
+        radix_code(columns, 1.8, moments)
+    columns = run([(0.1, 5), (0.2, 6)], cal_frames=2, radix=300)
+    columns["xadc.radix3"] = [0.9] * len(columns["time"])
+    with pytest.raises(MeasureError):
+        radix_code(columns, 1.8, moments)
+    with pytest.raises(MeasureError):
+        radix_code(columns, 1.8, [])
+
+
 # the bench's post script on a written file
 
 def test_adc_dc_from_file(tmp_path):
     inputs = [-0.7 + 0.2 * k for k in range(8)]
     codes = [round(512 + x * 640) for x in inputs]
     codes[5] += 2
-    columns = run(list(zip(inputs, codes)))
+    columns = run(list(zip(inputs, codes)), cal_frames=2, radix=-417)
     columns["vsup"] = [-50e-6] * len(columns["time"])
     path = tmp_path / "adc_dc.txt"
     names = list(columns)
@@ -152,6 +206,7 @@ def test_adc_dc_from_file(tmp_path):
     assert [result[f"code{k}"] for k in range(1, 9)] == codes
     assert result["fit_error_lsb"] == pytest.approx(best_fit_error(inputs, codes), abs=1e-9)
     assert result["fit_error_lsb"] == pytest.approx(2 * (1 - 1 / 8 - 1.5 ** 2 / 42), abs=1e-6)
+    assert result["radix_code_transistor"] == -417
 
 
 def test_adc_dc_garbled_file_fails(tmp_path):
