@@ -76,8 +76,8 @@ set num_threads=1
 save xadc.samp xadc.cal cal_done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 inp_source inn_source vsup#branch
 * phases, residue and switch gates for the mode-change figures
 save xadc.xch.p1 xadc.xch.p2e xadc.xch.vop xadc.xch.von vrefp vrefn
-* radix code E of the calibration, read once CAL_DONE is high
-save xadc.radix0 xadc.radix1 xadc.radix2 xadc.radix3 xadc.radix4 xadc.radix5 xadc.radix6 xadc.radix7
+* radix code E of the calibration less its lowest bit, read once CAL_DONE is high
+save xadc.radix1 xadc.radix2 xadc.radix3 xadc.radix4 xadc.radix5 xadc.radix6 xadc.radix7
 save xadc.radix8 xadc.radix9 xadc.radix10 xadc.radix11 xadc.radix12 xadc.radix13 xadc.radix14 xadc.radix15
 save xadc.xch.tv xadc.xch.tx xadc.xch.bi xadc.xch.bt xadc.xch.bso xadc.xch.bfo xadc.xch.dnp xadc.xch.dnn xadc.xch.dz xadc.xch.bfc xadc.xch.hv xadc.xch.hx xadc.xch.xo xadc.xch.dpp_b xadc.xch.dpn_b
 run
@@ -107,7 +107,7 @@ let dpn_b = xadc.xch.dpn_b
 set wr_singlescale
 set wr_vecnames
 wrdata adc_dc.txt samp cal cal_done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 inp_source inn_source vsup p1 p2e vop von vrefp vrefn tv tx bi bt bso bfo dnp dnn dz bfc hv hx xo dpp_b dpn_b
-+ xadc.radix0 xadc.radix1 xadc.radix2 xadc.radix3 xadc.radix4 xadc.radix5 xadc.radix6 xadc.radix7
++ xadc.radix1 xadc.radix2 xadc.radix3 xadc.radix4 xadc.radix5 xadc.radix6 xadc.radix7
 + xadc.radix8 xadc.radix9 xadc.radix10 xadc.radix11 xadc.radix12 xadc.radix13 xadc.radix14 xadc.radix15
 .endc
 .end

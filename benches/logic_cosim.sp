@@ -28,7 +28,7 @@ adin [b dn up en rst_n clk] [b_d dn_d up_d en_d rst_n_d clk_d] to_digital
 * d_cosim maps the first pin of each list to the top bit of the vector
 alogic [b_d dn_d up_d en_d rst_n_d clk_d]
 + [radix15_d radix14_d radix13_d radix12_d radix11_d radix10_d radix9_d radix8_d
-+ radix7_d radix6_d radix5_d radix4_d radix3_d radix2_d radix1_d radix0_d
++ radix7_d radix6_d radix5_d radix4_d radix3_d radix2_d radix1_d
 + cal_done_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + fp_d frc_d last_d amp_d cal_d samp_d] logic
 

@@ -74,11 +74,12 @@ def normal_frames(columns, vdd):
 
 
 def radix_code(columns, vdd, moments):
-    """The calibration's radix code E, two's complement on radix0..radix15, equal at every moment given.
+    """The calibration's radix code E less its lowest bit, two's complement on radix1..radix15.
 
-    E holds from CAL_DONE until the next reset, so each moment must fall where CAL_DONE is high.
+    The logic's wrapper gives E without bit 0, so the figure is E rounded down to an even number. E holds from
+    CAL_DONE until the next reset, so each moment must fall where CAL_DONE is high and every read must agree.
     """
-    names = [f"xadc.radix{bit}" for bit in range(RADIX_BITS)]
+    names = [f"xadc.radix{bit}" for bit in range(1, RADIX_BITS)]
     if missing := [name for name in ["time", "cal_done"] + names if name not in columns]:
         raise MeasureError(f"the run wrote no column {', '.join(missing)}")
     if not moments:
@@ -88,7 +89,7 @@ def radix_code(columns, vdd, moments):
     for moment in moments:
         if not level_at(times, columns["cal_done"], moment, vdd):
             raise MeasureError(f"E is read at {moment:.4g} s while CAL_DONE is low")
-        word = sum(level_at(times, columns[name], moment, vdd) << bit for bit, name in enumerate(names))
+        word = sum(level_at(times, columns[name], moment, vdd) << bit for bit, name in enumerate(names, 1))
         codes.append(word - (1 << RADIX_BITS) if word >> (RADIX_BITS - 1) else word)
     if len(set(codes)) != 1:
         raise MeasureError(f"E changes after CAL_DONE: {codes}")

@@ -43,8 +43,9 @@ def figures(folder, header, netlist, vdd):
     for number, code in enumerate(model, 1):
         result[f"model_code{number}"] = code
     result["code_error_lsb"] = code_error(model, transistor)
-    result["radix_code_model"] = model_radix
-    result["radix_code_error"] = abs(result["radix_code_transistor"] - model_radix)
+    # The bench reads E without its lowest bit, so the model's E loses it too.
+    result["radix_code_model"] = model_radix & ~1
+    result["radix_code_error"] = abs(result["radix_code_transistor"] - result["radix_code_model"])
     return result
 
 

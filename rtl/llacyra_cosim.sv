@@ -3,13 +3,15 @@
 
 // The transistor testbench runs a 4-clock wait and one calibration pair.
 // E comes out of the calibration by a hierarchical read, so the product's
-// ports and its synthesized logic stay as they are.
+// ports and its synthesized logic stay as they are. ngspice's Verilator shim
+// tests output bits with an int mask, which misreads bit 32 and up, so the
+// vector stops at 32 bits and E goes out without its lowest bit.
 module llacyra_cosim #(
     parameter int WAIT_CLOCKS = 4,
     parameter int CAL_PAIRS   = 1
 ) (
     input  logic [5:0]  din,
-    output logic [32:0] dout
+    output logic [31:0] dout
 );
 
   logic [9:0] code;
@@ -35,6 +37,6 @@ module llacyra_cosim #(
   );
 
   assign dout[15:6] = code;
-  assign dout[32:17] = logic_core.calibration.radix_error;
+  assign dout[31:17] = logic_core.calibration.radix_error[15:1];
 
 endmodule

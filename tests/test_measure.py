@@ -83,7 +83,7 @@ def run(frames, vdd=1.8, clock=1.0, cal_frames=0, step=0.05, radix=0):
     changes = [(starts[number + 1] + 0.5 * clock + 0.01 * clock, code)
                for number, (_, code, _) in enumerate(kinds[:-1]) if code is not None]
     names = ["time", "samp", "cal", "cal_done", "inp_source", "inn_source"] + [f"dout{bit}" for bit in range(10)]
-    names += [f"xadc.radix{bit}" for bit in range(16)]
+    names += [f"xadc.radix{bit}" for bit in range(1, 16)]
     columns = {name: [] for name in names}
     time = 0.0
     while time <= starts[-1] + 2 * clock:
@@ -100,7 +100,7 @@ def run(frames, vdd=1.8, clock=1.0, cal_frames=0, step=0.05, radix=0):
         for bit in range(10):
             columns[f"dout{bit}"].append(vdd * ((shown >> bit) & 1))
         word = (radix if frame >= cal_frames else 0) & 0xFFFF
-        for bit in range(16):
+        for bit in range(1, 16):
             columns[f"xadc.radix{bit}"].append(vdd * ((word >> bit) & 1))
         time += step * clock
     return columns
@@ -145,15 +145,16 @@ def read_moments(columns):
     return [read for *_, read in normal_frames(columns, 1.8)]
 
 
-@pytest.mark.parametrize("radix", [0, 1, 578, -1, -578, 2 ** 15 - 1, -2 ** 15])
-def test_radix_code_twos_complement(radix):
+@pytest.mark.parametrize("radix, read", [(0, 0), (1, 0), (578, 578), (579, 578), (-1, -2), (-578, -578),
+                                         (-579, -580), (2 ** 15 - 1, 2 ** 15 - 2), (-2 ** 15, -2 ** 15)])
+def test_radix_code_twos_complement_without_bit_zero(radix, read):
     columns = run([(0.1, 5), (0.2, 6), (0.3, 7)], cal_frames=2, radix=radix)
-    assert radix_code(columns, 1.8, read_moments(columns)) == radix
+    assert radix_code(columns, 1.8, read_moments(columns)) == read
 
 
 def test_radix_code_bit_order():
-    # 1 and 2^14 differ only in which end of the word is set
-    for radix in (1, 2 ** 14):
+    # 2 and 2^14 differ only in which end of the word is set
+    for radix in (2, 2 ** 14):
         columns = run([(0.1, 5), (0.2, 6)], cal_frames=2, radix=radix)
         assert radix_code(columns, 1.8, read_moments(columns)) == radix
 
@@ -168,8 +169,8 @@ def test_radix_code_refuses_a_change_after_cal_done():
     columns = run([(0.1, 5), (0.2, 6), (0.3, 7)], cal_frames=2, radix=300)
     moments = read_moments(columns)
     times = columns["time"]
-    columns["xadc.radix0"] = [1.8 if time > moments[-1] - 1 else level
-                              for time, level in zip(times, columns["xadc.radix0"])]
+    columns["xadc.radix1"] = [1.8 if time > moments[-1] - 1 else level
+                              for time, level in zip(times, columns["xadc.radix1"])]
     with pytest.raises(MeasureError):
         radix_code(columns, 1.8, moments)
 
@@ -206,7 +207,7 @@ def test_adc_dc_from_file(tmp_path):
     assert [result[f"code{k}"] for k in range(1, 9)] == codes
     assert result["fit_error_lsb"] == pytest.approx(best_fit_error(inputs, codes), abs=1e-9)
     assert result["fit_error_lsb"] == pytest.approx(2 * (1 - 1 / 8 - 1.5 ** 2 / 42), abs=1e-6)
-    assert result["radix_code_transistor"] == -417
+    assert result["radix_code_transistor"] == -418
 
 
 def test_adc_dc_garbled_file_fails(tmp_path):

@@ -16,7 +16,7 @@ module reset_test;
 
   logic        samp, cal, amp, last, frc, fp, cal_done;
   logic [9:0]  dout;
-  logic [32:0] vector_out;
+  logic [31:0] vector_out;
 
   llacyra_logic product (
       .clk     (clk),
@@ -40,7 +40,7 @@ module reset_test;
       .dout(vector_out)
   );
 
-  wire [49:0] watched = {vector_out, cal_done, dout, fp, frc, last, amp, cal, samp};
+  wire [48:0] watched = {vector_out, cal_done, dout, fp, frc, last, amp, cal, samp};
 
   // every output of both copies, at each CLK edge and on each change
   bit released = 1'b0;

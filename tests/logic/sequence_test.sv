@@ -22,7 +22,7 @@ module sequence_test;
 
   // COSIM_WRAPPER reaches the logic through the two vectors of llacyra_cosim
 `ifdef COSIM_WRAPPER
-  logic [32:0] vector_out;
+  logic [31:0] vector_out;
 
   llacyra_cosim dut (
       .din ({b, dn, up, en, rst_n, clk}),
