@@ -1,12 +1,15 @@
 """Converter bench: the model-against-transistor code error and the model's one-pair radix code."""
 
 import dataclasses
+import os
+import tomllib
 
+import numpy as np
 import pytest
 
 from measure import converter
 from measure.fit import MeasureError
-from model import arithmetic
+from model import arithmetic, converter as model
 from model.converter import calibration_pairs, cycle_gain, dc_radix_code, stage_from
 from test_model_blocks import synthetic_parameters
 
@@ -55,9 +58,27 @@ def test_one_pair_radix_code_follows_the_cycle_gain():
     assert dc_radix_code(parameters) == pytest.approx(epsilon * 2 ** 20, abs=40)
 
 
+def radix_agreement_limit():
+    with open(os.path.join(converter.ROOT, "signoff", "adc.toml"), "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return next(row["max"] for row in rows if row["name"] == "radix_agreement")
+
+
 def test_a_one_percent_cs_slip_moves_the_radix_code_far_past_the_row():
     # Cs/Cf up by 1 % raises the radix by about 0.5 %, so E falls by about 5000 codes.
     parameters = synthetic_parameters()
     moved = dc_radix_code(parameters) - dc_radix_code(slipped(parameters, 0.01))
     assert 4500 < moved < 5800
     assert dc_radix_code(slipped(parameters, -0.01)) - dc_radix_code(parameters) > 4500
+    assert moved > 10 * radix_agreement_limit()
+
+
+def test_the_calibration_level_moves_the_radix_code_by_less_than_two_strobe_steps(monkeypatch):
+    # The level only decides where the last residues fall, so E moves within the pair's resolution.
+    parameters = synthetic_parameters()
+    nominal = dc_radix_code(parameters)
+    read = []
+    for shift in np.linspace(-0.01, 0.01, 41):
+        monkeypatch.setattr(model, "CAL_INPUT", model.REFERENCE / 4 - 2 * model.TAP_DROOP + shift)
+        read.append(dc_radix_code(parameters))
+    assert max(abs(code - nominal) for code in read) <= 64 < radix_agreement_limit()
