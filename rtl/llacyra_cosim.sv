@@ -4,8 +4,9 @@
 // The transistor testbench runs a 4-clock wait and one calibration pair.
 // E comes out of the calibration by a hierarchical read, so the product's
 // ports and its synthesized logic stay as they are. ngspice's Verilator shim
-// tests output bits with an int mask, which misreads bit 32 and up, so the
-// vector stops at 32 bits and E goes out without its lowest bit.
+// tests output bits with an int mask, which misreads bits 31 and up of a
+// vector wider than 32 bits, so the vector stops at 32 bits and E goes out
+// without its lowest bit.
 module llacyra_cosim #(
     parameter int WAIT_CLOCKS = 4,
     parameter int CAL_PAIRS   = 1
