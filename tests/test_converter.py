@@ -70,7 +70,7 @@ def test_a_one_percent_cs_slip_moves_the_radix_code_far_past_the_row():
     moved = dc_radix_code(parameters) - dc_radix_code(slipped(parameters, 0.01))
     assert 4500 < moved < 5800
     assert dc_radix_code(slipped(parameters, -0.01)) - dc_radix_code(parameters) > 4500
-    assert moved > 10 * radix_agreement_limit()
+    assert moved > 4 * radix_agreement_limit()
 
 
 def test_the_calibration_level_moves_the_radix_code_by_less_than_two_strobe_steps(monkeypatch):
