@@ -6,73 +6,94 @@ Ven en 0 {vdd}
 Vcm_src vcm_s 0 0.9
 Rcm vcm_s vcm 50
 Ccm vcm 0 10n
+Vrefp vrefp 0 1.3
+Vrefn vrefn 0 0.5
+Vin vin 0 0.9
 
-* switch held on, lvt NMOS, 1 to 3 kOhm over the corners
-.subckt swon a b vdd vss
-XS a vdd b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends swon
+* ladder taps
+Vr11 r11 0 1.1
+Vr10 r10 0 1.0
+Vr09 r09 0 0.9
+Vr08 r08 0 0.8
+Vr07 r07 0 0.7
 
-* Open reset switch, drawn as a back-to-back PMOS pseudo-resistor. An off
-* NMOS leaks more through its junctions to vss than through its channel and
-* pulls the floating summing node to ground in the operating point. These
-* devices have no junction to a rail, so x settles at the output level.
-.subckt swoff a b vdd vss
-XPa a a m m sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPb b b m m sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends swoff
+* loads of the residue nets outside the MDAC, as in the channel
+* The comparators are instantiated with their clock low, as during both
+* phases, rather than estimated: an idle input device has a floating source,
+* so its gate load moves with the corner and the output level.
+* Their latches see set and reset both high and sit at the metastable point
+* in the operating point. They are off the input path, so the loops do not
+* see them.
+.subckt residue vop von r11 r10 r09 r08 r07 vdd vss
+XUP vop von r11 r10 r09 r08 r07 vss vss vss vdd vss vss vss up b vdd vss comparator
+XDN von vop r11 r10 r09 r08 r07 vss vss vss vdd vss vss vss dn bdn vdd vss comparator
+CWVOP vop vss 20f
+CWVON von vss 20f
+.ends residue
 
-* one side of the stage: summing node x, output o
-* Feedback switches sit on the output side, so that only the pseudo-resistor
-* gives x its DC level.
-* Cs = Cf = 300 fF, CH = 600 fF, 20 fF of comparator input at the output
-* plain capacitors are wire and parasitic estimates
-.subckt amplify o x vcm vdd vss
-XCf o x sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-XCs x b sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-XSs b vcm vdd vss swon
-XCh o t sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32
-XSh t vcm vdd vss swon
-XSr x o vdd vss swoff
-XCc o vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-Cw o vss 50f
-Cx x vss 100f
+* DC path of the open summing node
+* The converter has none: x floats from the reset to the next sampling. An
+* operating point needs one, and the NMOS junctions of the cell's switches on
+* x leak more than a PMOS pseudo-resistor passes, which left x at 0.44 V at
+* tt. A 1 MH inductor holds x at the output level in the operating point, as
+* a reset does, and is open across the sweep (6 GOhm at 1 kHz).
+
+* the stage in each configuration: MDAC gates held, inputs behind the 1 kOhm source
+* Each copy has its own source resistors, so that no two loops share a node
+* other than an ideal source and the decoupled VCM.
+.subckt amplify xp xn vop von vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd vss
+Rinp vin inp 1k
+Rinn vin inn 1k
+* decision d = 0, Cs on VCM
+XMDAC inp inn vcm vrefp vrefn r10 r08 xp xn vop von
+*  tv  tx  bi  bib bt  btb bso bsob bfo bfob dpp_b dnp dpn_b dnn dz  bfc hv  hx  xo  xob
++  vss vdd vss vdd vss vdd vss vdd  vdd vss  vdd   vss vdd   vss vdd vss vdd vss vss vdd
++ vdd vss mdac
+XR vop von r11 r10 r09 r08 r07 vdd vss residue
+Lp xp vop 1e6
+Ln xn von 1e6
 .ends amplify
-.subckt transfer o x vcm vdd vss
-XSh o t vdd vss swon
-XCh t x sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32
-XCs o b sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-XSs b vcm vdd vss swon
-XCf o c sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-XSf c vcm vdd vss swon
-XSr x o vdd vss swoff
-XCc o vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-Cw o vss 50f
-Cx x vss 100f
+
+.subckt transfer xp xn vop von vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd vss
+Rinp vin inp 1k
+Rinn vin inn 1k
+XMDAC inp inn vcm vrefp vrefn r10 r08 xp xn vop von
+*  tv  tx  bi  bib bt  btb bso bsob bfo bfob dpp_b dnp dpn_b dnn dz  bfc hv  hx  xo  xob
++  vdd vss vss vdd vss vdd vdd vss  vdd vss  vdd   vss vdd   vss vss vss vss vdd vss vdd
++ vdd vss mdac
+XR vop von r11 r10 r09 r08 r07 vdd vss residue
+Lp xp vop 1e6
+Ln xn von 1e6
 .ends transfer
-.subckt unity o x vcm vdd vss
-XSt o t vdd vss swon
-XCs t x sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-XCf t x sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-XCh o b sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32
-XSh b vcm vdd vss swon
-XSr x o vdd vss swoff
-XCc o vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-Cw o vss 50f
-Cx x vss 100f
+
+.subckt unity xp xn vop von vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd vss
+Rinp vin inp 1k
+Rinn vin inn 1k
+XMDAC inp inn vcm vrefp vrefn r10 r08 xp xn vop von
+*  tv  tx  bi  bib bt  btb bso bsob bfo bfob dpp_b dnp dpn_b dnn dz  bfc hv  hx  xo  xob
++  vss vdd vss vdd vss vdd vdd vss  vdd vss  vdd   vss vdd   vss vss vss vdd vss vss vdd
++ vdd vss mdac
+XR vop von r11 r10 r09 r08 r07 vdd vss residue
+Lp xp vop 1e6
+Ln xn von 1e6
 .ends unity
-.subckt reset o x vcm vdd vss
-XSr x o vdd vss swon
-XCh o b sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32
-XSh b vcm vdd vss swon
-XCc o vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-Cw o vss 50f
-Cx x vss 100f
+
+* x is on the output through the reset gate, so no DC path
+.subckt reset xp xn vop von vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd vss
+Rinp vin inp 1k
+Rinn vin inn 1k
+XMDAC inp inn vcm vrefp vrefn r10 r08 xp xn vop von
+*  tv  tx  bi  bib bt  btb bso bsob bfo bfob dpp_b dnp dpn_b dnn dz  bfc hv  hx  xo  xob
++  vdd vss vdd vss vss vdd vss vdd  vss vdd  vdd   vss vdd   vss vss vss vdd vss vdd vss
++ vdd vss mdac
+XR vop von r11 r10 r09 r08 r07 vdd vss residue
 .ends reset
 
-* Differential loop, broken at the ota_core outputs. Tian probe per side: a
-* series source from the amplifier side (a) to the network side (o) and a
-* current source into the amplifier side. The n side is wired reversed, so
-* equal ac values make a differential injection.
+* Differential loop, broken at the ota_core outputs, with the MDAC's vop and
+* von on the network side. Tian probe per side: a series source from the
+* amplifier side (a) to the network side (o) and a current source into the
+* amplifier side. The n side is wired reversed, so equal ac values make a
+* differential injection.
 
 * amplify, differential
 Ib_da vdd ib_da 5u
@@ -82,8 +103,7 @@ Vvp_da ap_da op_da dc 0 ac 0
 Vvn_da on_da an_da dc 0 ac 0
 Iip_da 0 ap_da dc 0 ac 0
 Iin_da an_da 0 dc 0 ac 0
-Xnp_da op_da xp_da vcm vdd 0 amplify
-Xnn_da on_da xn_da vcm vdd 0 amplify
+Xs_da xp_da xn_da op_da on_da vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 amplify
 
 * transfer, differential
 Ib_dt vdd ib_dt 5u
@@ -93,8 +113,7 @@ Vvp_dt ap_dt op_dt dc 0 ac 0
 Vvn_dt on_dt an_dt dc 0 ac 0
 Iip_dt 0 ap_dt dc 0 ac 0
 Iin_dt an_dt 0 dc 0 ac 0
-Xnp_dt op_dt xp_dt vcm vdd 0 transfer
-Xnn_dt on_dt xn_dt vcm vdd 0 transfer
+Xs_dt xp_dt xn_dt op_dt on_dt vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 transfer
 
 * unity, differential
 Ib_du vdd ib_du 5u
@@ -104,8 +123,7 @@ Vvp_du ap_du op_du dc 0 ac 0
 Vvn_du on_du an_du dc 0 ac 0
 Iip_du 0 ap_du dc 0 ac 0
 Iin_du an_du 0 dc 0 ac 0
-Xnp_du op_du xp_du vcm vdd 0 unity
-Xnn_du on_du xn_du vcm vdd 0 unity
+Xs_du xp_du xn_du op_du on_du vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 unity
 
 * reset, differential
 Ib_dr vdd ib_dr 5u
@@ -115,8 +133,7 @@ Vvp_dr ap_dr op_dr dc 0 ac 0
 Vvn_dr on_dr an_dr dc 0 ac 0
 Iip_dr 0 ap_dr dc 0 ac 0
 Iin_dr an_dr 0 dc 0 ac 0
-Xnp_dr op_dr xp_dr vcm vdd 0 reset
-Xnn_dr on_dr xn_dr vcm vdd 0 reset
+Xs_dr xp_dr xn_dr op_dr on_dr vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 reset
 
 * Common-mode loop, broken between the ota_core outputs and its sense ports.
 * The sense ports are the follower gates, the only way the output level
@@ -132,8 +149,7 @@ Vvp_ca op_ca sp_ca dc 0 ac 0
 Vvn_ca on_ca sn_ca dc 0 ac 0
 Iip_ca 0 op_ca dc 0 ac 0
 Iin_ca 0 on_ca dc 0 ac 0
-Xnp_ca op_ca xp_ca vcm vdd 0 amplify
-Xnn_ca on_ca xn_ca vcm vdd 0 amplify
+Xs_ca xp_ca xn_ca op_ca on_ca vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 amplify
 
 * transfer, common mode
 Ib_ct vdd ib_ct 5u
@@ -143,8 +159,7 @@ Vvp_ct op_ct sp_ct dc 0 ac 0
 Vvn_ct on_ct sn_ct dc 0 ac 0
 Iip_ct 0 op_ct dc 0 ac 0
 Iin_ct 0 on_ct dc 0 ac 0
-Xnp_ct op_ct xp_ct vcm vdd 0 transfer
-Xnn_ct on_ct xn_ct vcm vdd 0 transfer
+Xs_ct xp_ct xn_ct op_ct on_ct vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 transfer
 
 * unity, common mode
 Ib_cu vdd ib_cu 5u
@@ -154,8 +169,7 @@ Vvp_cu op_cu sp_cu dc 0 ac 0
 Vvn_cu on_cu sn_cu dc 0 ac 0
 Iip_cu 0 op_cu dc 0 ac 0
 Iin_cu 0 on_cu dc 0 ac 0
-Xnp_cu op_cu xp_cu vcm vdd 0 unity
-Xnn_cu on_cu xn_cu vcm vdd 0 unity
+Xs_cu xp_cu xn_cu op_cu on_cu vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 unity
 
 * reset, common mode
 Ib_cr vdd ib_cr 5u
@@ -165,8 +179,7 @@ Vvp_cr op_cr sp_cr dc 0 ac 0
 Vvn_cr on_cr sn_cr dc 0 ac 0
 Iip_cr 0 op_cr dc 0 ac 0
 Iin_cr 0 on_cr dc 0 ac 0
-Xnp_cr op_cr xp_cr vcm vdd 0 reset
-Xnn_cr on_cr xn_cr vcm vdd 0 reset
+Xs_cr xp_cr xn_cr op_cr on_cr vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 reset
 
 .control
 set num_threads=1

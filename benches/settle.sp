@@ -1,10 +1,13 @@
 Residue amplifier settling, 0.8 V differential step in the amplify configuration
 
-* The bias cell is not drawn, so the drawn core's own configuration, which
-* lists ota_core alone, takes it from its schematic here.
+* The bias cell, the MDAC and the comparators are not drawn, so the drawn
+* core's own configuration, which lists ota_core alone, takes them from their
+* schematics here.
 .include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/mdac.spice
+.include $ROOT/circuits/comparator.spice
 
-* supplies, references and bias
+* supplies and bias
 Vdd vdd 0 {vdd}
 Vcm_src vcm_s 0 0.9
 Rcm vcm_s vcm 50
@@ -12,41 +15,55 @@ Ccm vcm 0 10n
 Ibias vdd ibias 5u
 Xbias ibias vdd vdd 0 ibn ibnc ibp ibpc bias
 
-* reset phase drive, released at 100 ns
-Vrst rst_s 0 pwl(0 {vdd} 100n {vdd} 101n 0)
-Rrst rst_s rst 50
+* ladder taps
+Vr11 r11 0 1.1
+Vr10 r10 0 1.0
+Vr09 r09 0 0.9
+Vr08 r08 0 0.8
+Vr07 r07 0 0.7
 
-* residue step on the Cs bottom plates at 150 ns, through the reference path
-Vstep_p refp_s 0 pwl(0 0.9 150n 0.9 151n 0.5)
-Rstep_p refp_s refp 50
-Vstep_n refn_s 0 pwl(0 0.9 150n 0.9 151n 1.3)
-Rstep_n refn_s refn 50
+* inputs behind the 1 kOhm source
+Vin in_s 0 0.9
+Rinp in_s inp 1k
+Rinn in_s inn 1k
 
-Xdut xn xp op on op on vcm ibn ibnc ibp ibpc vdd 0 ota_core
+* residue step at 150 ns on the Cs bottom plates through the reference pins
+Vstep_p refp_s 0 pwl(0 0.9 150n 0.9 151n 1.3)
+Rstep_p refp_s vrefp 50
+Vstep_n refn_s 0 pwl(0 0.9 150n 0.9 151n 0.5)
+Rstep_n refn_s vrefn 50
 
-* one side of the stage in amplify: Cf from out to x, Cs to the reference,
-* CH to VCM, comparator input 20 fF; plain capacitors are wire estimates
-.subckt side o x ref vcm rst vdd vss
-XCf o x sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-XCs x b sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-XSsn b vdd ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSsp b vss ref vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCh o t sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32
-XSh t vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSr x rst o vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCc o vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-Cw o vss 50f
-Cx x vss 100f
-.ends side
-Xside_p op xp refp vcm rst vdd 0 side
-Xside_n on xn refn vcm rst vdd 0 side
+* reset released at 100 ns
+Vxo xo 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+Vxob xob 0 pwl(0 0 100n 0 101n {vdd})
 
-.save v(op) v(on)
+* stage as in the channel
+* amplify with d = -1, the p half's Cs on vrefn and the n half's on vrefp
+XMDAC inp inn vcm vrefp vrefn r10 r08 xp xn vop von
+*  tv tx  bi bib bt btb bso bsob bfo bfob dpp_b dnp dpn_b dnn dz bfc hv  hx xo xob
++  0  vdd 0  vdd 0  vdd 0   vdd  vdd 0    vdd   vdd 0     0   0  0   vdd 0  xo xob
++ vdd 0 mdac
+Xdut xn xp vop von vop von vcm ibn ibnc ibp ibpc vdd 0 ota_core
+
+* comparators with their clock low, as during both phases
+* They are instantiated rather than estimated: an idle input device has a
+* floating source, so its gate load moves with the corner and the output level.
+* Their latches see set and reset both high and sit at the metastable point
+* in the operating point. They are off the input path and resolve in
+* the first nanoseconds of the transient.
+XUP vop von r11 r10 r09 r08 r07 0 0 0 vdd 0 0 0 up b vdd 0 comparator
+XDN von vop r11 r10 r09 r08 r07 0 0 0 vdd 0 0 0 dn bdn vdd 0 comparator
+
+* channel wire of the residue
+CWVOP vop 0 20f
+CWVON von 0 20f
+
+.save v(vop) v(von)
 .control
 set num_threads=1
 option reltol=1e-4
 tran 0.1n 1.5u 0 0.2n
-let vd = v(op) - v(on)
+let vd = v(vop) - v(von)
 meas tran v_start find vd at=149n
 meas tran v_settle find vd at=310n
 meas tran v_final find vd at=1.5u
