@@ -10,23 +10,18 @@ Vrefp vrefp 0 1.3
 Vrefn vrefn 0 0.5
 Vin vin 0 0.9
 
-* ladder taps
-Vr11 r11 0 1.1
+* ladder taps on the MDAC's tap inputs
 Vr10 r10 0 1.0
-Vr09 r09 0 0.9
 Vr08 r08 0 0.8
-Vr07 r07 0 0.7
 
 * loads of the residue nets outside the MDAC, as in the channel
-* The comparators are instantiated with their clock low, as during both
-* phases, rather than estimated: an idle input device has a floating source,
-* so its gate load moves with the corner and the output level.
-* Their latches see set and reset both high and sit at the metastable point
-* in the operating point. They are off the input path, so the loops do not
-* see them.
-.subckt residue vop von r11 r10 r09 r08 r07 vdd vss
-XUP vop von r11 r10 r09 r08 r07 vss vss vss vdd vss vss vss up b vdd vss comparator
-XDN von vop r11 r10 r09 r08 r07 vss vss vss vdd vss vss vss dn bdn vdd vss comparator
+* The two comparator inputs on each net, with the clock low as in both
+* phases, take 10.0 to 10.8 fF each at every corner from 0.5 to 1.3 V. A
+* capacitor stands in for them, since the comparator cells' idle latches are
+* metastable in the operating point and made this bench four times slower.
+.subckt residue vop von vss
+CCMPP vop vss 21f
+CCMPN von vss 21f
 CWVOP vop vss 20f
 CWVON von vss 20f
 .ends residue
@@ -41,7 +36,7 @@ CWVON von vss 20f
 * the stage in each configuration: MDAC gates held, inputs behind the 1 kOhm source
 * Each copy has its own source resistors, so that no two loops share a node
 * other than an ideal source and the decoupled VCM.
-.subckt amplify xp xn vop von vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd vss
+.subckt amplify xp xn vop von vin vcm vrefp vrefn r10 r08 vdd vss
 Rinp vin inp 1k
 Rinn vin inn 1k
 * decision d = 0, Cs on VCM
@@ -49,44 +44,44 @@ XMDAC inp inn vcm vrefp vrefn r10 r08 xp xn vop von
 *  tv  tx  bi  bib bt  btb bso bsob bfo bfob dpp_b dnp dpn_b dnn dz  bfc hv  hx  xo  xob
 +  vss vdd vss vdd vss vdd vss vdd  vdd vss  vdd   vss vdd   vss vdd vss vdd vss vss vdd
 + vdd vss mdac
-XR vop von r11 r10 r09 r08 r07 vdd vss residue
+XR vop von vss residue
 Lp xp vop 1e6
 Ln xn von 1e6
 .ends amplify
 
-.subckt transfer xp xn vop von vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd vss
+.subckt transfer xp xn vop von vin vcm vrefp vrefn r10 r08 vdd vss
 Rinp vin inp 1k
 Rinn vin inn 1k
 XMDAC inp inn vcm vrefp vrefn r10 r08 xp xn vop von
 *  tv  tx  bi  bib bt  btb bso bsob bfo bfob dpp_b dnp dpn_b dnn dz  bfc hv  hx  xo  xob
 +  vdd vss vss vdd vss vdd vdd vss  vdd vss  vdd   vss vdd   vss vss vss vss vdd vss vdd
 + vdd vss mdac
-XR vop von r11 r10 r09 r08 r07 vdd vss residue
+XR vop von vss residue
 Lp xp vop 1e6
 Ln xn von 1e6
 .ends transfer
 
-.subckt unity xp xn vop von vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd vss
+.subckt unity xp xn vop von vin vcm vrefp vrefn r10 r08 vdd vss
 Rinp vin inp 1k
 Rinn vin inn 1k
 XMDAC inp inn vcm vrefp vrefn r10 r08 xp xn vop von
 *  tv  tx  bi  bib bt  btb bso bsob bfo bfob dpp_b dnp dpn_b dnn dz  bfc hv  hx  xo  xob
 +  vss vdd vss vdd vss vdd vdd vss  vdd vss  vdd   vss vdd   vss vss vss vdd vss vss vdd
 + vdd vss mdac
-XR vop von r11 r10 r09 r08 r07 vdd vss residue
+XR vop von vss residue
 Lp xp vop 1e6
 Ln xn von 1e6
 .ends unity
 
 * x is on the output through the reset gate, so no DC path
-.subckt reset xp xn vop von vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd vss
+.subckt reset xp xn vop von vin vcm vrefp vrefn r10 r08 vdd vss
 Rinp vin inp 1k
 Rinn vin inn 1k
 XMDAC inp inn vcm vrefp vrefn r10 r08 xp xn vop von
 *  tv  tx  bi  bib bt  btb bso bsob bfo bfob dpp_b dnp dpn_b dnn dz  bfc hv  hx  xo  xob
 +  vdd vss vdd vss vss vdd vss vdd  vss vdd  vdd   vss vdd   vss vss vss vdd vss vdd vss
 + vdd vss mdac
-XR vop von r11 r10 r09 r08 r07 vdd vss residue
+XR vop von vss residue
 .ends reset
 
 * Differential loop, broken at the ota_core outputs, with the MDAC's vop and
@@ -103,7 +98,7 @@ Vvp_da ap_da op_da dc 0 ac 0
 Vvn_da on_da an_da dc 0 ac 0
 Iip_da 0 ap_da dc 0 ac 0
 Iin_da an_da 0 dc 0 ac 0
-Xs_da xp_da xn_da op_da on_da vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 amplify
+Xs_da xp_da xn_da op_da on_da vin vcm vrefp vrefn r10 r08 vdd 0 amplify
 
 * transfer, differential
 Ib_dt vdd ib_dt 5u
@@ -113,7 +108,7 @@ Vvp_dt ap_dt op_dt dc 0 ac 0
 Vvn_dt on_dt an_dt dc 0 ac 0
 Iip_dt 0 ap_dt dc 0 ac 0
 Iin_dt an_dt 0 dc 0 ac 0
-Xs_dt xp_dt xn_dt op_dt on_dt vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 transfer
+Xs_dt xp_dt xn_dt op_dt on_dt vin vcm vrefp vrefn r10 r08 vdd 0 transfer
 
 * unity, differential
 Ib_du vdd ib_du 5u
@@ -123,7 +118,7 @@ Vvp_du ap_du op_du dc 0 ac 0
 Vvn_du on_du an_du dc 0 ac 0
 Iip_du 0 ap_du dc 0 ac 0
 Iin_du an_du 0 dc 0 ac 0
-Xs_du xp_du xn_du op_du on_du vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 unity
+Xs_du xp_du xn_du op_du on_du vin vcm vrefp vrefn r10 r08 vdd 0 unity
 
 * reset, differential
 Ib_dr vdd ib_dr 5u
@@ -133,7 +128,7 @@ Vvp_dr ap_dr op_dr dc 0 ac 0
 Vvn_dr on_dr an_dr dc 0 ac 0
 Iip_dr 0 ap_dr dc 0 ac 0
 Iin_dr an_dr 0 dc 0 ac 0
-Xs_dr xp_dr xn_dr op_dr on_dr vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 reset
+Xs_dr xp_dr xn_dr op_dr on_dr vin vcm vrefp vrefn r10 r08 vdd 0 reset
 
 * Common-mode loop, broken between the ota_core outputs and its sense ports.
 * The sense ports are the follower gates, the only way the output level
@@ -149,7 +144,7 @@ Vvp_ca op_ca sp_ca dc 0 ac 0
 Vvn_ca on_ca sn_ca dc 0 ac 0
 Iip_ca 0 op_ca dc 0 ac 0
 Iin_ca 0 on_ca dc 0 ac 0
-Xs_ca xp_ca xn_ca op_ca on_ca vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 amplify
+Xs_ca xp_ca xn_ca op_ca on_ca vin vcm vrefp vrefn r10 r08 vdd 0 amplify
 
 * transfer, common mode
 Ib_ct vdd ib_ct 5u
@@ -159,7 +154,7 @@ Vvp_ct op_ct sp_ct dc 0 ac 0
 Vvn_ct on_ct sn_ct dc 0 ac 0
 Iip_ct 0 op_ct dc 0 ac 0
 Iin_ct 0 on_ct dc 0 ac 0
-Xs_ct xp_ct xn_ct op_ct on_ct vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 transfer
+Xs_ct xp_ct xn_ct op_ct on_ct vin vcm vrefp vrefn r10 r08 vdd 0 transfer
 
 * unity, common mode
 Ib_cu vdd ib_cu 5u
@@ -169,7 +164,7 @@ Vvp_cu op_cu sp_cu dc 0 ac 0
 Vvn_cu on_cu sn_cu dc 0 ac 0
 Iip_cu 0 op_cu dc 0 ac 0
 Iin_cu 0 on_cu dc 0 ac 0
-Xs_cu xp_cu xn_cu op_cu on_cu vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 unity
+Xs_cu xp_cu xn_cu op_cu on_cu vin vcm vrefp vrefn r10 r08 vdd 0 unity
 
 * reset, common mode
 Ib_cr vdd ib_cr 5u
@@ -179,7 +174,7 @@ Vvp_cr op_cr sp_cr dc 0 ac 0
 Vvn_cr on_cr sn_cr dc 0 ac 0
 Iip_cr 0 op_cr dc 0 ac 0
 Iin_cr 0 on_cr dc 0 ac 0
-Xs_cr xp_cr xn_cr op_cr on_cr vin vcm vrefp vrefn r11 r10 r09 r08 r07 vdd 0 reset
+Xs_cr xp_cr xn_cr op_cr on_cr vin vcm vrefp vrefn r10 r08 vdd 0 reset
 
 .control
 set num_threads=1

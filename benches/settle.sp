@@ -1,11 +1,10 @@
 Residue amplifier settling, 0.8 V differential step in the amplify configuration
 
-* The bias cell, the MDAC and the comparators are not drawn, so the drawn
-* core's own configuration, which lists ota_core alone, takes them from their
-* schematics here.
+* The bias cell and the MDAC are not drawn, so the drawn core's own
+* configuration, which lists ota_core alone, takes them from their schematics
+* here.
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/mdac.spice
-.include $ROOT/circuits/comparator.spice
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -15,12 +14,9 @@ Ccm vcm 0 10n
 Ibias vdd ibias 5u
 Xbias ibias vdd vdd 0 ibn ibnc ibp ibpc bias
 
-* ladder taps
-Vr11 r11 0 1.1
+* ladder taps on the MDAC's tap inputs
 Vr10 r10 0 1.0
-Vr09 r09 0 0.9
 Vr08 r08 0 0.8
-Vr07 r07 0 0.7
 
 * inputs behind the 1 kOhm source
 Vin in_s 0 0.9
@@ -45,16 +41,11 @@ XMDAC inp inn vcm vrefp vrefn r10 r08 xp xn vop von
 + vdd 0 mdac
 Xdut xn xp vop von vop von vcm ibn ibnc ibp ibpc vdd 0 ota_core
 
-* comparators with their clock low, as during both phases
-* They are instantiated rather than estimated: an idle input device has a
-* floating source, so its gate load moves with the corner and the output level.
-* Their latches see set and reset both high and sit at the metastable point
-* in the operating point. They are off the input path and resolve in
-* the first nanoseconds of the transient.
-XUP vop von r11 r10 r09 r08 r07 0 0 0 vdd 0 0 0 up b vdd 0 comparator
-XDN von vop r11 r10 r09 r08 r07 0 0 0 vdd 0 0 0 dn bdn vdd 0 comparator
-
-* channel wire of the residue
+* loads of the residue nets outside the MDAC, as in the channel
+* The two comparator inputs on each net, with the clock low as in both
+* phases, take 10.0 to 10.8 fF each at every corner from 0.5 to 1.3 V.
+CCMPP vop 0 21f
+CCMPN von 0 21f
 CWVOP vop 0 20f
 CWVON von 0 20f
 
