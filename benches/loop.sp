@@ -36,7 +36,7 @@ CWVON von vss 20f
 * the stage in each configuration: MDAC gates held, inputs behind the 1 kOhm source
 * Each copy has its own source resistors, so that no two loops share a node
 * other than an ideal source and the decoupled VCM.
-.subckt amplify xp xn vop von vin vcm vrefp vrefn r10 r08 vdd vss
+.subckt amplify xp xn vop von vin vcm vrefp vrefn r10 r08 vdd vss swing=0
 Rinp vin inp 1k
 Rinn vin inn 1k
 * decision d = 0, Cs on VCM
@@ -45,11 +45,13 @@ XMDAC inp inn vcm vrefp vrefn r10 r08 xp xn vop von
 +  vss vdd vss vdd vss vdd vss vdd  vdd vss  vdd   vss vdd   vss vdd vss vdd vss vss vdd
 + vdd vss mdac
 XR vop von vss residue
-Lp xp vop 1e6
-Ln xn von 1e6
+Lp xp mp 1e6
+Ln xn mn 1e6
+Vswp mp vop dc {-swing/2}
+Vswn mn von dc {swing/2}
 .ends amplify
 
-.subckt transfer xp xn vop von vin vcm vrefp vrefn r10 r08 vdd vss
+.subckt transfer xp xn vop von vin vcm vrefp vrefn r10 r08 vdd vss swing=0
 Rinp vin inp 1k
 Rinn vin inn 1k
 XMDAC inp inn vcm vrefp vrefn r10 r08 xp xn vop von
@@ -57,8 +59,10 @@ XMDAC inp inn vcm vrefp vrefn r10 r08 xp xn vop von
 +  vdd vss vss vdd vss vdd vdd vss  vdd vss  vdd   vss vdd   vss vss vss vss vdd vss vdd
 + vdd vss mdac
 XR vop von vss residue
-Lp xp vop 1e6
-Ln xn von 1e6
+Lp xp mp 1e6
+Ln xn mn 1e6
+Vswp mp vop dc {-swing/2}
+Vswn mn von dc {swing/2}
 .ends transfer
 
 .subckt unity xp xn vop von vin vcm vrefp vrefn r10 r08 vdd vss
@@ -176,6 +180,30 @@ Iip_cr 0 op_cr dc 0 ac 0
 Iin_cr 0 on_cr dc 0 ac 0
 Xs_cr xp_cr xn_cr op_cr on_cr vin vcm vrefp vrefn r10 r08 vdd 0 reset
 
+* Common mode with the outputs a full residue apart (1.3 and 0.5 V), where
+* the CMFB's sensing is least linear, in the two configurations that hold a
+* residue at the end of their phase.
+
+* amplify at full swing, common mode
+Ib_cas vdd ib_cas 5u
+Xb_cas ib_cas en vdd 0 bn_cas bnc_cas bp_cas bpc_cas bias
+Xa_cas xn_cas xp_cas op_cas on_cas sp_cas sn_cas vcm bn_cas bnc_cas bp_cas bpc_cas vdd 0 ota_core
+Vvp_cas op_cas sp_cas dc 0 ac 0
+Vvn_cas on_cas sn_cas dc 0 ac 0
+Iip_cas 0 op_cas dc 0 ac 0
+Iin_cas 0 on_cas dc 0 ac 0
+Xs_cas xp_cas xn_cas op_cas on_cas vin vcm vrefp vrefn r10 r08 vdd 0 amplify swing=0.8
+
+* transfer at full swing, common mode
+Ib_cts vdd ib_cts 5u
+Xb_cts ib_cts en vdd 0 bn_cts bnc_cts bp_cts bpc_cts bias
+Xa_cts xn_cts xp_cts op_cts on_cts sp_cts sn_cts vcm bn_cts bnc_cts bp_cts bpc_cts vdd 0 ota_core
+Vvp_cts op_cts sp_cts dc 0 ac 0
+Vvn_cts on_cts sn_cts dc 0 ac 0
+Iip_cts 0 op_cts dc 0 ac 0
+Iin_cts 0 on_cts dc 0 ac 0
+Xs_cts xp_cts xn_cts op_cts on_cts vin vcm vrefp vrefn r10 r08 vdd 0 transfer swing=0.8
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -184,6 +212,9 @@ set filetype=ascii
 
 op
 print v(op_ca) v(on_ca) v(ap_da) v(an_da) v(op_cr) v(ap_dr) v(xa_ca.vtc) v(xa_ca.vpf)
+let swing_amplify = v(op_cas) - v(on_cas)
+let swing_transfer = v(op_cts) - v(on_cts)
+print swing_amplify swing_transfer
 
 * gm of the fast-path PMOS sources, for the fast transconductance
 * The command writes in the sum over the devices that it finds on the nets
@@ -258,6 +289,10 @@ alter @vvp_cu[acmag]=1
 alter @vvn_cu[acmag]=1
 alter @vvp_cr[acmag]=1
 alter @vvn_cr[acmag]=1
+alter @vvp_cas[acmag]=1
+alter @vvn_cas[acmag]=1
+alter @vvp_cts[acmag]=1
+alter @vvn_cts[acmag]=1
 ac dec 20 1k 3g
 let v_amplify = (v(op_ca)+v(on_ca))/2
 let i_amplify = (i(vvp_ca)+i(vvn_ca))/2
@@ -267,7 +302,11 @@ let v_unity = (v(op_cu)+v(on_cu))/2
 let i_unity = (i(vvp_cu)+i(vvn_cu))/2
 let v_reset = (v(op_cr)+v(on_cr))/2
 let i_reset = (i(vvp_cr)+i(vvn_cr))/2
-wrdata loop_cm_volt.txt v_amplify i_amplify v_transfer i_transfer v_unity i_unity v_reset i_reset
+let v_amplify_swing = (v(op_cas)+v(on_cas))/2
+let i_amplify_swing = (i(vvp_cas)+i(vvn_cas))/2
+let v_transfer_swing = (v(op_cts)+v(on_cts))/2
+let i_transfer_swing = (i(vvp_cts)+i(vvn_cts))/2
+wrdata loop_cm_volt.txt v_amplify i_amplify v_transfer i_transfer v_unity i_unity v_reset i_reset v_amplify_swing i_amplify_swing v_transfer_swing i_transfer_swing
 
 * fast path in amplify: sensed output level and the PMOS source gate
 let v_sense = (v(sp_ca) + v(sn_ca))/2
@@ -283,6 +322,10 @@ alter @vvp_cu[acmag]=0
 alter @vvn_cu[acmag]=0
 alter @vvp_cr[acmag]=0
 alter @vvn_cr[acmag]=0
+alter @vvp_cas[acmag]=0
+alter @vvn_cas[acmag]=0
+alter @vvp_cts[acmag]=0
+alter @vvn_cts[acmag]=0
 
 * cm curr injection
 alter @iip_ca[acmag]=1
@@ -293,6 +336,10 @@ alter @iip_cu[acmag]=1
 alter @iin_cu[acmag]=1
 alter @iip_cr[acmag]=1
 alter @iin_cr[acmag]=1
+alter @iip_cas[acmag]=1
+alter @iin_cas[acmag]=1
+alter @iip_cts[acmag]=1
+alter @iin_cts[acmag]=1
 ac dec 20 1k 3g
 let v_amplify = (v(op_ca)+v(on_ca))/2
 let i_amplify = (i(vvp_ca)+i(vvn_ca))/2
@@ -302,7 +349,11 @@ let v_unity = (v(op_cu)+v(on_cu))/2
 let i_unity = (i(vvp_cu)+i(vvn_cu))/2
 let v_reset = (v(op_cr)+v(on_cr))/2
 let i_reset = (i(vvp_cr)+i(vvn_cr))/2
-wrdata loop_cm_curr.txt v_amplify i_amplify v_transfer i_transfer v_unity i_unity v_reset i_reset
+let v_amplify_swing = (v(op_cas)+v(on_cas))/2
+let i_amplify_swing = (i(vvp_cas)+i(vvn_cas))/2
+let v_transfer_swing = (v(op_cts)+v(on_cts))/2
+let i_transfer_swing = (i(vvp_cts)+i(vvn_cts))/2
+wrdata loop_cm_curr.txt v_amplify i_amplify v_transfer i_transfer v_unity i_unity v_reset i_reset v_amplify_swing i_amplify_swing v_transfer_swing i_transfer_swing
 alter @iip_ca[acmag]=0
 alter @iin_ca[acmag]=0
 alter @iip_ct[acmag]=0
@@ -311,5 +362,9 @@ alter @iip_cu[acmag]=0
 alter @iin_cu[acmag]=0
 alter @iip_cr[acmag]=0
 alter @iin_cr[acmag]=0
+alter @iip_cas[acmag]=0
+alter @iin_cas[acmag]=0
+alter @iip_cts[acmag]=0
+alter @iin_cts[acmag]=0
 .endc
 .end

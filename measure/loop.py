@@ -16,6 +16,14 @@ import numpy as np
 CONFIGS = ("amplify", "transfer", "unity", "reset")
 LOOPS = ("dm", "cm")
 
+# common-mode loop with the outputs a full residue apart, in the configurations that hold one
+SWING_CONFIGS = ("amplify_swing", "transfer_swing")
+
+
+def configs(loop):
+    """The configurations that the bench probes in a loop."""
+    return CONFIGS + SWING_CONFIGS if loop == "cm" else CONFIGS
+
 
 class LoopError(Exception):
     pass
@@ -93,7 +101,7 @@ def loop_figures(directory):
         freq_c, curr = read_probe(os.path.join(directory, f"loop_{loop}_curr.txt"))
         if len(freq_v) != len(freq_c) or np.any(np.abs(freq_v / freq_c - 1) > 1e-6):
             raise LoopError(f"{loop} runs have different frequencies")
-        for config in CONFIGS:
+        for config in configs(loop):
             names = (f"v_{config}", f"i_{config}")
             for name in names:
                 if name not in volt or name not in curr:
@@ -129,11 +137,16 @@ def fast_transconductance(directory):
 
 
 def summary(result):
-    """The figures printed for the bench: worst margins and the bandwidth ratio."""
+    """The figures printed for the bench: worst margins and the bandwidth ratio.
+
+    cm_pm_deg is taken with the outputs balanced, and cm_pm_swing_deg with them a full residue apart.
+    """
     dm_pm = min(result[("dm", c)][1] for c in CONFIGS)
     cm_pm = min(result[("cm", c)][1] for c in CONFIGS)
     ratio = min(result[("cm", c)][0] / result[("dm", c)][0] for c in CONFIGS)
-    return {"dm_pm_deg": dm_pm, "cm_pm_deg": cm_pm, "cm_over_dm_ugf": ratio}
+    figures = {"dm_pm_deg": dm_pm, "cm_pm_deg": cm_pm, "cm_over_dm_ugf": ratio}
+    figures["cm_pm_swing_deg"] = min(result[("cm", c)][1] for c in SWING_CONFIGS)
+    return figures
 
 
 def main():

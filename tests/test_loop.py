@@ -72,7 +72,7 @@ def write_case(directory, second_poles):
     write_fast(directory)
     for name in loop.LOOPS:
         volt, curr = [], []
-        for config in loop.CONFIGS:
+        for config in loop.configs(name):
             ratio = two_pole(FREQ, 1e3, 1e4, second_poles[(name, config)])
             v_volt, i_volt, v_curr, i_curr = probe(ratio)
             volt += [(f"v_{config}", v_volt), (f"i_{config}", i_volt)]
@@ -82,7 +82,16 @@ def write_case(directory, second_poles):
 
 
 def uniform(pole):
-    return {(name, config): pole for name in loop.LOOPS for config in loop.CONFIGS}
+    return {(name, config): pole for name in loop.LOOPS for config in loop.configs(name)}
+
+
+def test_full_swing_margin_is_its_own_figure(tmp_path):
+    poles = uniform(1e8)
+    poles[("cm", "amplify_swing")] = 1e7
+    write_case(tmp_path, poles)
+    figures = loop.summary(loop.loop_figures(str(tmp_path)))
+    assert figures["cm_pm_swing_deg"] == pytest.approx(exact_margin(1e3, 1e4, 1e7)[1], abs=0.5)
+    assert figures["cm_pm_deg"] == pytest.approx(exact_margin(1e3, 1e4, 1e8)[1], abs=0.5)
 
 
 def test_tian_recovers_return_ratio():
