@@ -239,6 +239,15 @@ From .ci/run on a fresh clone of commit ff6c134 on 2026-12-26. Typ is the tt val
 
 .. end of electrical table
 
+Two figures of the table miss their bounds and are open items of the sign-off. With the outputs a full
+residue apart (1.3 and 0.5 V) the common-mode loop keeps little or no phase margin at tt, ss_cold and
+ff_cold, where it keeps 50 deg or more with the outputs balanced, and at ff_cold the output common mode
+rings at 2.9 MHz after a full-scale step. The converter bench's codes still fit within 0.42 LSB at every
+corner, since the common mode largely cancels in the differential residue, but the CMFB must be changed
+before the macro is used at the fast corner. The model's radix code E differs from the transistors' by more than its bound, because
+the transistors amplify a recycled residue with a gain about 0.2 % above the model's. Calibration corrects
+each side's own radix, so the codes of model and transistors still agree within 1 LSB.
+
 Curves
 ------
 

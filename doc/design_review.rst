@@ -200,6 +200,90 @@ gave these cases.
      - Faults of signoff/adc.toml (cm_phase_margin) and of signoff/ota_core.toml (LVS and
        centroid_input).
 
+Findings on the model and its benches
+-------------------------------------
+
+A reading of the settle, loop and model decks of commit 7e2cd29, as a designer reads them, gave M1 to M6.
+M7 and M8 were found while the fixes were run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - M1
+     - The settle and loop benches drew their own network: Cs and Cf at 12.25 µm against the cell's
+       12.1 µm, CH at 17.32 µm against 17.17 µm, no summing-node switch, no Cf-to-output gate, and a
+       lumped 100 fF on the summing node.
+     - costs review
+     - Both benches instantiate the mdac cell with its gates held at the levels of each configuration,
+       the drawn ota_core with its sense ports on the outputs, and the channel's loads (the cell's 30 fF,
+       20 fF of channel wire and 21 fF of comparator inputs on each output).
+     - The specification's settling, dm_phase_margin, cm_phase_margin and cm_bandwidth rows and the
+       review's fast_gm row. The README gives how each figure moved.
+   * - M2
+     - The model's amplify and noise decks drew their own network too, so a change to the cell moved no
+       model figure.
+     - costs a row (the model's)
+     - Both decks instantiate the cell, ota_core and bias first and in the same order, so that they
+       simulate the capacitor deck's mismatch sample, and the model stops when the MIM values differ.
+     - The model bench at ss_hot and the whole-converter bench at every corner.
+   * - M3
+     - The staircase started while the CMFB was starting. At ff_cold the common mode read +51 to
+       +106 mV over the first clocks, and the level error was +0.74 mV at −0.8 V against −0.37 mV at
+       +0.8 V.
+     - costs margin (model_inl)
+     - The output is held at zero for eight clocks, then walks up to +1 V, down to −1 V and back. The
+       model stops unless the common mode has settled to 0.5 mV by the end of the hold, and leaves out
+       every point whose common mode moved by more than 5 mV from the clock end before.
+     - ``staircase_refused`` of the model bench, 2 points at ss_hot and 11 at ff_cold (signoff sim,
+       2026-12-26). Unit tests in tests/test_model_blocks.py.
+   * - M4
+     - The transfer configuration's amplifier noise was left out, and 26 % of the amplify-phase .noise
+       lay above 100 MHz.
+     - costs a row (model_sndr_stretch)
+     - The noise deck reads the voltage that CH keeps in amplify and that Cs and Cf keep in transfer.
+       ngspice's per-device spectra split it, and the model takes the ota_core and bias share as n_a and
+       n_t, since kT/C counts the switches. n_t enters where Cs and Cf resample the held output.
+     - The model bench's ``transfer_noise_estimate_v2`` and model_sndr_stretch at ss_hot. Across CH the
+       switches' share is 1.6·10⁻⁸ V², near the kT/CH that the model counts.
+   * - M5
+     - TAP_DROOP, 2.5 mV from a channel-bench run at tt, was used at every corner.
+     - costs review
+     - Kept at every corner, with a test that the radix estimate does not follow it.
+     - tests/test_model_calibration.py: 0 against 5 mV moves the mean of eight seeded 16-pair estimates
+       by less than a tenth of their spread.
+   * - M6
+     - The model gave the ideal codes at all four corners, and model_agreement sat at its limit, so the
+       row could not see a model error below 1 LSB.
+     - costs review
+     - The radix code E comes out of the d_cosim wrapper as a bench signal, and the project row
+       radix_agreement holds the transistors' E to the model's one-pair E within 900 codes. The limit
+       adds one pair's resolution (64 codes), the summing-node charge that the model leaves out (180
+       codes) and the forced step that cal_dac_step allows (655 codes).
+     - radix_agreement at every corner: missed, 2844 codes at tt and 1322 at ss_cold (signoff sim,
+       2026-12-26), listed in signoff/pending (M8).
+   * - M7
+     - With the outputs at 1.3 and 0.5 V the common-mode loop crosses at 2.7 MHz with 32 deg at tt and
+       0.34 deg at ff_cold, and in the settle bench the output common mode rings at 2.9 MHz without
+       decaying at ff_cold. cm_phase_margin is measured with the outputs balanced.
+     - blocks the design
+     - The loop bench probes the common-mode loop at full swing in amplify and transfer, and the review
+       row cm_phase_margin_swing holds it to the specification's 50 deg. The CMFB is not yet changed.
+     - cm_phase_margin_swing: missed at tt, ss_cold and ff_cold (signoff sim, 2026-12-26), listed in
+       signoff/pending.
+   * - M8
+     - The transistors amplify a residue resampled from CH with a gain of 2.0036 at tt, against 1.9995
+       from the sampled input and the model's 1.9989, while CH holds the residue within 0.05 mV. The
+       model's decks hold each configuration on its own and do not see it.
+     - costs a row (radix_agreement)
+     - Cause not yet found.
+     - radix_agreement, listed in signoff/pending.
+
 Status
 ------
 
