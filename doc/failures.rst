@@ -512,3 +512,34 @@ output's noise, and 26 % of the amplify spectrum lay above 100 MHz. The deck now
 CH and across Cs and Cf. There the switches' share across CH is 1.6·10⁻⁸ V², the kT/CH that the model
 counts on its own, and the OTA's share is 1.05·10⁻⁷ V² in amplify and 5.0·10⁻⁸ V² in transfer. With the
 decks reordered as in the note above, the same command then gave 59.48 and 59.22 dB for samples 1 and 2.
+
+Summing node pulled down in the loop bench
+------------------------------------------
+
+With the MDAC cell in the loop bench, the NMOS junctions of the cell's switches on the summing node leak
+to vss more than the back-to-back PMOS pseudo-resistor could pass. The summing node sat at 0.44 V and the
+outputs at 1.02 V at tt, which gave amplify a differential crossing of 2.0 MHz instead of 12.5 MHz,
+46.5 deg of common-mode margin and 57.6 µS of fast_gm (signoff sim loop, 2026-12-26). A 1 MH inductor from
+each summing node to its output now holds the node at the output level in the operating point, as a reset
+does, and is open across the sweep (6 GΩ at 1 kHz).
+
+Comparator cells as the loop bench's load
+-----------------------------------------
+
+The first loop bench on the cell loaded the outputs with the two comparator cells, clock low. Each
+comparator's latches then see set and reset both high and sit at their metastable point, the operating
+point needs gmin stepping, and every ac run redoes it, so the bench took 315 s instead of 70 s at tt and
+2.1 GB. A .nodeset on the latch nodes did not hold through the gmin stepping. An idle comparator input
+measures 10.0 to 10.8 fF at every corner for levels of 0.5 to 1.3 V, so the settle and loop benches load
+each output with 21 fF instead. With the cells in, tt read 51.55 deg of common-mode margin, 78.71 deg of
+differential margin and 0.0268 mV of settling error, against 51.58 deg, 78.71 deg and 0.0133 mV with the
+capacitor. The model's amplify and noise decks keep the cells, which run there without the slowdown.
+
+Radix code misread above bit 31
+-------------------------------
+
+The first whole-converter run with the radix code E in the d_cosim wrapper's output vector read E = 30502
+at tt. ngspice's Verilator shim tests output bits with a shift of an int, so in a 33-bit vector bit 32 read
+bit 0 and bit 31 read the OR of the bits from 31 up. A constant pattern confirmed it: 0x1_2AAA_C8D8 came
+back as 0x0_AAAA_C8D8. The output vector is kept to 32 bits, and E leaves the wrapper without its lowest
+bit, which the comparison drops on the model's side as well.
