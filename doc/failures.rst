@@ -533,7 +533,8 @@ point needs gmin stepping, and every ac run redoes it, so the bench took 315 s i
 measures 10.0 to 10.8 fF at every corner for levels of 0.5 to 1.3 V, so the settle and loop benches load
 each output with 21 fF instead. With the cells in, tt read 51.55 deg of common-mode margin, 78.71 deg of
 differential margin and 0.0268 mV of settling error, against 51.58 deg, 78.71 deg and 0.0133 mV with the
-capacitor. The model's amplify and noise decks keep the cells, which run there without the slowdown.
+capacitor. The model's amplify and noise decks keep the cells, which hold their latches there and cost
+the amplify deck about 30 s a run.
 
 Radix code misread above bit 31
 -------------------------------
