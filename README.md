@@ -128,12 +128,15 @@ It found no difference in 82 cases (signoff sim signoff/adc.toml logic, 2026-12-
 ## Model
 
 The model (model/, numpy) converts with the stage's own operations on parameters that its bench takes from
-simulations of the project's cells at the same corner and mismatch sample: the MDAC's capacitors, a staircase
-of residues on the drawn residue amplifier, the amplifier's .noise (an estimate) and the comparators' trip
-points. It calibrates with 16 noisy pairs through the logic's arithmetic and prints SNDR, DNL and INL at
-ss_hot over 8 samples. One sample's block simulations took 80 to 92 s in the CI run of bf04d5c, with the
-rest of CI beside them. It also writes the logic bench's case
-files (python3 -m model.logic_cases).
+simulations of the project's cells at the same corner and mismatch sample. Every block deck instantiates the
+MDAC cell: its capacitors with every switch open, a staircase of residues with the drawn residue amplifier
+in the amplify configuration, and the noise that CH keeps in amplify and that Cs and Cf keep in transfer
+(.noise estimates, with the switches' kT/C taken out). The comparators' trip points come from their own
+bench. It calibrates with 16 noisy pairs through the logic's arithmetic and prints SNDR, DNL and INL at
+ss_hot over 8 samples. It also writes the logic bench's case files (python3 -m model.logic_cases). The
+whole-converter bench runs the same block decks at its corner and compares both the codes
+(model_agreement) and the one-pair radix code E (radix_agreement) with the transistors'. doc/model.rst
+gives the equations, the decks and the figures.
 
 ## Layout
 
