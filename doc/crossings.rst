@@ -101,6 +101,10 @@ within 0.1 mV of its value at every crossing.
 Results
 -------
 
+These runs took the settle and loop benches with their own copies of the switched-capacitor network.
+Those benches now instantiate the MDAC cell, and the loop bench also probes the common-mode loop at full
+swing (doc/design_review.rst, M1 and M7).
+
 The figures below come from ``make crossings CROSSINGS_JOBS=5`` (``signoff run signoff/crossings.toml -j
 5``) on 2026-12-26, on the redrawn core of commit 995f512, which took 17 minutes (``make
 calibration-noise`` ran on two more cores for the first two of them). The ota_core instances of the
