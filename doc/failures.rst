@@ -544,3 +544,12 @@ at tt. ngspice's Verilator shim tests output bits with a shift of an int, so in 
 bit 0 and bit 31 read the OR of the bits from 31 up. A constant pattern confirmed it: 0x1_2AAA_C8D8 came
 back as 0x0_AAAA_C8D8. The output vector is kept to 32 bits, and E leaves the wrapper without its lowest
 bit, which the comparison drops on the model's side as well.
+
+Planted Cs slip stopped the model instead of failing it
+-------------------------------------------------------
+
+Once the amplify deck stepped the cell's own Cs, the planted fault that types Cs as 1.21 µm shrank every
+output of the staircase to 0.118 of its target, so no step was larger than the model's 0.15 V bound
+between small and large steps. The model bench stopped with "0 large steps cannot give the error by step"
+at every sample, signoff counted the fault as not caught, and .ci/run failed (fresh clone of commit
+bc8974c, 2026-12-26). The bounds now scale with Cs/Cf, and the patched copy gives an SNDR of 6.3 dB.

@@ -286,8 +286,9 @@ Planted fault
 -------------
 
 tests/faults/mdac_cs_width_slip.patch types the width of Cs as 1.21 µm for 12.1 µm. The capacitor deck then
-reads Cs of 40 fF, the stage's radix falls to about 1.1 and calibration saturates at E = 2¹⁵ − 1. On a copy
-of the tree with the patch applied, ``signoff sim signoff/adc.toml model --corner ss_hot -j 2`` on
-2026-12-26 gave an SNDR of 13.1 to 13.5 dB, DNL of 99 to 111 LSB and INL of 157 to 200 LSB over the 8
-samples, so model_sndr fails, where the clean tree gave 59.06 dB or more (59.13 dB or more in the CI run of cd1e413, where
-signoff run caught the fault again).
+reads Cs of 40 fF, Cs/Cf falls to 0.118 and the stage's radix to about 1.1. Since the amplify deck now
+steps the cell's own Cs, the staircase's outputs shrink by the same ratio, so the model scales its bounds
+between small and large steps by Cs/Cf. On a copy of the tree with the patch applied,
+``signoff sim signoff/adc.toml model --corner ss_hot --samples 2`` on 2026-12-26 gave an SNDR of 6.28 and
+6.30 dB, DNL of 525 to 532 LSB and INL of 510 LSB, so model_sndr fails. Before that scaling the same copy
+stopped with "0 large steps cannot give the error by step", which is no catch, and CI failed on it.

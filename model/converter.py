@@ -19,7 +19,8 @@ TAP_DROOP = 0.0025
 CAL_INPUT = REFERENCE / 4 - 2 * TAP_DROOP
 
 # Staircase levels closer than this are one level. Steps up to SMALL_STEP give the error by level, larger
-# ones the error by step, unless they start or end within SATURATION_MARGIN of the swing's end.
+# ones the error by step, unless they start or end within SATURATION_MARGIN of the swing's end. The deck
+# steps the Cs bottom plates, so both bounds scale with the stage's Cs/Cf.
 SAME_LEVEL = 2e-3
 SMALL_STEP = 0.15
 SATURATION_MARGIN = 0.05
@@ -48,14 +49,15 @@ def stage_from(parameters):
     ratio_n = capacitors["cs_n"] / capacitors["cf_n"]
     swing = float(np.max(np.abs(parameters.staircase.final)))
     staircase = parameters.staircase.kept()
-    small = np.abs(staircase.step) <= SMALL_STEP
+    scale = (ratio_p + ratio_n) / 2
+    small = np.abs(staircase.step) <= SMALL_STEP * scale
     if np.count_nonzero(small) < 10:
         raise MeasureError(f"{np.count_nonzero(small)} small steps cannot give the error by level")
     level_error = merged(staircase.settled[small], staircase.error[small])
 
     start = staircase.settled - staircase.step
-    large = (~small & (np.abs(start) < swing - SATURATION_MARGIN)
-             & (np.abs(staircase.settled) < swing - SATURATION_MARGIN))
+    large = (~small & (np.abs(start) < swing - SATURATION_MARGIN * scale)
+             & (np.abs(staircase.settled) < swing - SATURATION_MARGIN * scale))
     if np.count_nonzero(large) < 6:
         raise MeasureError(f"{np.count_nonzero(large)} large steps cannot give the error by step")
     unsettled = staircase.error[large] - level_error(staircase.settled[large])
