@@ -553,3 +553,14 @@ output of the staircase to 0.118 of its target, so no step was larger than the m
 between small and large steps. The model bench stopped with "0 large steps cannot give the error by step"
 at every sample, signoff counted the fault as not caught, and .ci/run failed (fresh clone of commit
 bc8974c, 2026-12-26). The bounds now scale with Cs/Cf, and the patched copy gives an SNDR of 6.3 dB.
+
+Ramp too short for one sample's offset
+--------------------------------------
+
+With the model's decks on the cell, ss_hot sample 5 read a summing-node offset of 12.9 mV, about 2.3
+sigma of the eight samples (−6.0 to +12.9 mV). Added in every residue cycle through β⁻¹ = 2.52, it moves
+the converter by about 45 mV, and the ramp, which ran 40 mV past each end, never reached codes 1 and 2.
+The model then read DNL 1.0 LSB and INL 2.56 LSB, and model_dnl and model_inl failed in the CI run of
+commit bc8974c (2026-12-26). The specification takes DNL and INL with the offset excluded, so the ramp now
+runs 80 mV past each end, and the same sample reads DNL 0.25 LSB and INL 0.45 LSB on its saved
+parameters. The other seven samples move by at most 0.06 LSB.

@@ -134,7 +134,7 @@ Figures
 -------
 
 The bench calibrates with 16 pairs and noise, converts a −1 dBFS sine of 819 periods in 4096 conversions
-(49.98 kHz) for ``sndr_db``, and a noiseless ramp 40 mV past both ends with 32 conversions a code for
+(49.98 kHz) for ``sndr_db``, and a noiseless ramp 80 mV past both ends with 32 conversions a code for
 ``dnl_lsb`` and ``inl_lsb`` (histogram, end-point line, 1/32 LSB resolution). Noise draws are seeded from
 SIGNOFF_SEED. The other figures are the calibrated ``epsilon`` (E/2²⁰), ``epsilon_stage`` (from the
 stage's cycle gain), ``noise_estimate_v2`` (input-referred), ``amp_noise_estimate_v2`` and

@@ -22,10 +22,13 @@ SINE_LENGTH = 4096
 SINE_CYCLES = 819
 SINE_AMPLITUDE = REFERENCE * 10 ** (-1 / 20)
 
-# The ramp runs 40 mV past each end of the range, beyond the stage's offset, with 32 conversions a code.
-# It is converted without noise, so that its histogram is the static transfer of the calibrated converter.
-# With noise, 32 conversions a code scatter each code's hits by 0.08 LSB rms.
-RAMP_SPAN = REFERENCE + 0.04
+# The ramp runs 80 mV past each end of the range, with 32 conversions a code. The specification takes DNL
+# and INL with the offset excluded, and the summing node's offset, added in every cycle, moves the
+# converter by up to about 45 mV over the eight ss_hot samples, so at 40 mV past the ends the ramp missed
+# the first codes of one sample. It is converted without noise, so that its histogram is the static
+# transfer of the calibrated converter. With noise, 32 conversions a code scatter each code's hits by
+# 0.08 LSB rms.
+RAMP_SPAN = REFERENCE + 0.08
 RAMP_PER_CODE = 32
 
 
