@@ -563,4 +563,4 @@ the converter by about 45 mV, and the ramp, which ran 40 mV past each end, never
 The model then read DNL 1.0 LSB and INL 2.56 LSB, and model_dnl and model_inl failed in the CI run of
 commit bc8974c (2026-12-26). The specification takes DNL and INL with the offset excluded, so the ramp now
 runs 80 mV past each end, and the same sample reads DNL 0.25 LSB and INL 0.45 LSB on its saved
-parameters. The other seven samples move by at most 0.06 LSB.
+parameters. The other seven samples move by at most 0.04 LSB.
