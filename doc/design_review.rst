@@ -265,8 +265,8 @@ M7 and M8 were found while the fixes were run.
        radix_agreement holds the transistors' E to the model's one-pair E within 900 codes. The limit
        adds one pair's resolution (64 codes), the summing-node charge that the model leaves out (180
        codes) and the forced step that cal_dac_step allows (655 codes).
-     - radix_agreement at every corner: missed, 2844 codes at tt and 1322 at ss_cold (signoff sim,
-       2026-12-26), listed in signoff/pending (M8).
+     - radix_agreement at every corner: missed, 1322 (ss_cold) to 4186 codes (ff_cold) in the CI run
+       of commit bc8974c (2026-12-26), listed in signoff/pending (M8).
    * - M7
      - With the outputs at 1.3 and 0.5 V the common-mode loop crosses at 2.7 MHz with 32 deg at tt and
        0.34 deg at ff_cold, and in the settle bench the output common mode rings at 2.9 MHz without
