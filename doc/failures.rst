@@ -552,7 +552,12 @@ Once the amplify deck stepped the cell's own Cs, the planted fault that types Cs
 output of the staircase to 0.118 of its target, so no step was larger than the model's 0.15 V bound
 between small and large steps. The model bench stopped with "0 large steps cannot give the error by step"
 at every sample, signoff counted the fault as not caught, and .ci/run failed (fresh clone of commit
-bc8974c, 2026-12-26). The bounds now scale with Cs/Cf, and the patched copy gives an SNDR of 6.3 dB.
+bc8974c, 2026-12-26). The bounds were then scaled with Cs/Cf. In the next CI run (commit 30c1d88) one
+sample still stopped: the model also clipped every output at the largest the staircase reached, 0.12 V,
+so the first decision was always 0, every code read 512, and a record with no signal has no SNDR. The
+swing is now read over Cs/Cf as well, since the staircase's targets reach ±1 V at Cs/Cf = 1, and the
+fault's saved parameters give 12.8 to 13.2 dB over the eight samples. The clean samples' figures do not
+move.
 
 Ramp too short for one sample's offset
 --------------------------------------

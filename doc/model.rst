@@ -33,7 +33,7 @@ two halves. At the end of the 165 ns amplify window the output is
 β⁻¹·v_x0 is the offset that the OTA's summing node adds, e_L is the error of finite and compressing gain
 at the output's level, e_S is what a large step from the previous output leaves unsettled, and n_a is the
 amplifier's noise that CH keeps when its switch opens. The output is clipped at the largest swing that the
-staircase reached.
+staircase reached, over Cs/Cf, since the staircase's targets reach ±1 V at Cs/Cf = 1.
 
 Hold. CH in feedback gives h = r + v_x(h) + n_h with n_h² = kT/CH_p + kT/CH_n. Cs and Cf sample h with
 n_s of their own and with n_t, the amplifier's noise in this transfer configuration that they keep when
@@ -288,7 +288,8 @@ Planted fault
 tests/faults/mdac_cs_width_slip.patch types the width of Cs as 1.21 µm for 12.1 µm. The capacitor deck then
 reads Cs of 40 fF, Cs/Cf falls to 0.118 and the stage's radix to about 1.1. Since the amplify deck now
 steps the cell's own Cs, the staircase's outputs shrink by the same ratio, so the model scales its bounds
-between small and large steps by Cs/Cf. On a copy of the tree with the patch applied,
-``signoff sim signoff/adc.toml model --corner ss_hot --samples 2`` on 2026-12-26 gave an SNDR of 6.28 and
-6.30 dB, DNL of 525 to 532 LSB and INL of 510 LSB, so model_sndr fails. Before that scaling the same copy
-stopped with "0 large steps cannot give the error by step", which is no catch, and CI failed on it.
+between small and large steps, and the swing that the staircase shows, by Cs/Cf. On the parameters that
+the fault's run in the CI run of commit 30c1d88 saved for its eight samples, the model then gives an
+SNDR of 12.8 to 13.2 dB, DNL of 94 to 103 LSB and INL of 158 to 213 LSB, so model_sndr fails. Before
+these changes the patched tree stopped the model bench, which is no catch, and CI failed on it twice
+(doc/failures.rst).

@@ -20,7 +20,8 @@ CAL_INPUT = REFERENCE / 4 - 2 * TAP_DROOP
 
 # Staircase levels closer than this are one level. Steps up to SMALL_STEP give the error by level, larger
 # ones the error by step, unless they start or end within SATURATION_MARGIN of the swing's end. The deck
-# steps the Cs bottom plates, so both bounds scale with the stage's Cs/Cf.
+# steps the Cs bottom plates for targets of up to +-1 V at Cs/Cf = 1, so both bounds and the swing that
+# the staircase shows scale with the stage's Cs/Cf.
 SAME_LEVEL = 2e-3
 SMALL_STEP = 0.15
 SATURATION_MARGIN = 0.05
@@ -47,9 +48,9 @@ def stage_from(parameters):
     capacitors = parameters.capacitors
     ratio_p = capacitors["cs_p"] / capacitors["cf_p"]
     ratio_n = capacitors["cs_n"] / capacitors["cf_n"]
-    swing = float(np.max(np.abs(parameters.staircase.final)))
-    staircase = parameters.staircase.kept()
     scale = (ratio_p + ratio_n) / 2
+    swing = float(np.max(np.abs(parameters.staircase.final))) / scale
+    staircase = parameters.staircase.kept()
     small = np.abs(staircase.step) <= SMALL_STEP * scale
     if np.count_nonzero(small) < 10:
         raise MeasureError(f"{np.count_nonzero(small)} small steps cannot give the error by level")

@@ -95,6 +95,35 @@ From the final .ci/run on a fresh clone of commit bf04d5c on 2026-12-26 (empty H
 
 <!-- end of results table -->
 
+### How the figures moved with the benches on the MDAC cell
+
+The settle, loop, amplify and noise decks instantiate the MDAC cell instead of drawing their own copy of
+its network, and the noise deck reads what the capacitors keep in both phases. Before: the CI run of
+commit bf04d5c. After: the CI run of the results table. Both on the extracted core and the schematic
+blocks; the model figures come from the model on block simulations.
+
+| Figure | Before | After |
+|---|---|---|
+| settling error, 0.8 V step at 160 ns | 0.0111 mV at tt, 0.254 mV worst (ss_cold) | 0.0133 mV at tt, 0.097 mV worst (ss_cold) |
+| differential-loop phase margin | 74.6 deg worst (ff_cold) | 75.2 deg worst (ff_cold, reset) |
+| common-mode phase margin, outputs balanced | 51.5 deg worst (tt, transfer) | 51.2 deg worst (ff_cold, reset) |
+| common-mode phase margin, outputs 0.8 V apart | not measured | 0.34 deg at ff_cold, 32.1 deg at tt |
+| cm_bandwidth (stretch) | 0.310 worst (ff_cold) | 0.308 worst (ff_cold) |
+| fast_gm | 60.7 µS worst (ss_hot) | 60.7 µS worst (ss_hot) |
+| model SNDR, 8 samples at ss_hot | 59.06 to 59.58 dB | 59.19 to 59.57 dB |
+| model DNL and INL | 0.25 to 0.28 LSB, 0.24 to 0.57 LSB | 0.22 to 0.28 LSB, 0.21 to 0.59 LSB |
+| input-referred noise (estimate) | 7.8 to 9.5e-8 V² | 7.4 to 8.8e-8 V² |
+| amplifier noise (estimate) | 1.6 to 2.1e-7 V² at the output, amplify only | 1.0 to 1.3e-7 V² across CH, 4.8 to 6.2e-8 V² across Cs and Cf |
+| model against transistors, codes | 0 to 1 LSB | 0 to 1 LSB |
+| model against transistors, radix code E | not measured | 1322 to 4186 codes |
+
+The cell's summing node carries 15 fF of wire and its switches, where the old benches lumped 100 fF, and
+the feedback factor rose with it (β⁻¹ from 2.65 to 2.52 to 2.59 in the model's staircase), which speeds
+the settling. The balanced common-mode margin moved to reset, whose outputs no
+longer see that 100 fF through the reset switch. The stretch SNDR holds with the transfer configuration's
+noise, because the noise that the capacitors keep is about 60 % of the output's. Two new figures miss:
+the common-mode loop at full swing and the radix code E (signoff/pending, doc/design_review.rst M7 and M8).
+
 ## Ports
 
 | Port | Direction | Level | Function |
