@@ -119,7 +119,7 @@ Electrical characteristics
 
 .. electrical table: written by tools/datasheet_table.py
 
-From .ci/run on a fresh clone of commit ff6c134 on 2026-12-26. Typ is the tt value, or the mean of the samples where a row has one corner.
+From the .ci/run on a fresh clone of commit 30c1d88 on 2026-12-26. Typ is the tt value, or the mean of the samples where a row has one corner.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,7 @@ From .ci/run on a fresh clone of commit ff6c134 on 2026-12-26. Typ is the tt val
      - transistors: schematic blocks, extracted amplifier core
    * - DC linearity
      - eight inputs over ±0.72 V, largest distance from the best-fit line
-     - 0.31
+     - 0.393
      - 0.393
      - 0.417
      - LSB
@@ -156,51 +156,67 @@ From .ci/run on a fresh clone of commit ff6c134 on 2026-12-26. Typ is the tt val
      - LSB
      - tt, ss_cold, ss_hot, ff_cold
      - model and transistors
+   * - Model radix code against transistors
+     - difference of the one-pair radix code E, same run
+     - 1322
+     - 2844
+     - 4186
+     - codes
+     - tt, ss_cold, ss_hot, ff_cold
+     - model and transistors
    * - SNDR
      - −1 dBFS at 50 kHz, 16-pair calibration, 8 mismatch samples
-     - 59.1
-     - 59.3
+     - 59.2
+     - 59.4
      - 59.6
      - dB
      - ss_hot
      - model on block simulations
    * - DNL
      - largest absolute, 8 mismatch samples
-     - 0.25
-     - 0.266
-     - 0.281
+     - 0.219
+     - 0.258
+     - 0.282
      - LSB
      - ss_hot
      - model on block simulations
    * - INL
      - largest absolute, 8 mismatch samples
-     - 0.241
-     - 0.401
-     - 0.566
+     - 0.21
+     - 0.43
+     - 0.587
      - LSB
      - ss_hot
      - model on block simulations
    * - Residue settling error
      - 0.8 V step, 160 ns
-     - 0.0005
-     - 0.0111
-     - 0.254
+     - 0.0133
+     - 0.0133
+     - 0.0974
      - mV
      - tt, ss_cold, ss_hot, ff_cold
      - extracted amplifier core
    * - Differential-loop phase margin
      - worst of four switch configurations
-     - 74.6
-     - 76.8
-     - 84.5
+     - 75.2
+     - 78.7
+     - 85.2
      - deg
      - tt, ss_cold, ss_hot, ff_cold
      - extracted amplifier core
    * - Common-mode-loop phase margin
      - both CMFB paths closed
-     - 51.5
-     - 51.5
-     - 55.4
+     - 51.1
+     - 51.6
+     - 54
+     - deg
+     - tt, ss_cold, ss_hot, ff_cold
+     - extracted amplifier core
+   * - Common-mode-loop phase margin at full swing
+     - outputs at 1.3 and 0.5 V, amplify and transfer
+     - 0.341
+     - 32.1
+     - 51.1
      - deg
      - tt, ss_cold, ss_hot, ff_cold
      - extracted amplifier core
@@ -251,7 +267,7 @@ each side's own radix, so the codes of model and transistors still agree within 
 Curves
 ------
 
-The curves are drawn by tools/plot_datasheet.py from the build folder of the CI run of commit ff6c134
+The curves are drawn by tools/plot_datasheet.py from the build folder of the CI run of commit 30c1d88
 (.ci/run on a fresh clone, 2026-12-26), which each curve's title names.
 
 .. figure:: datasheet_spectrum.png

@@ -142,9 +142,10 @@ stage's cycle gain), ``noise_estimate_v2`` (input-referred), ``amp_noise_estimat
 ratios, ``amp_gain_db``, ``inverse_beta``, the summing-node offset, ``settle_error_mv`` (the 0.8 V step at
 165 ns against the end of its clock), ``common_mode_mv``, ``staircase_refused`` and the five offsets.
 
-The model bench in the CI run of commit dcb83da (.ci/run on a fresh clone, empty HOME, 2026-12-26) gave
-these figures on the schematic MDAC, comparator, ladder and bias and the redrawn, extracted ota_core, 8
-mismatch samples at ss_hot:
+The model bench in the CI run of commit 30c1d88 (.ci/run on a fresh clone, empty HOME, 2026-12-26) gave these figures on the schematic MDAC, comparator, ladder and bias and
+the redrawn, extracted ota_core, 8 mismatch samples at ss_hot. n_a² and n_t² are the amplifier's noise that
+CH keeps in amplify and that Cs and Cf keep in transfer, and "refused" counts the staircase's points left
+out for a moving common mode.
 
 .. list-table::
    :header-rows: 1
@@ -155,86 +156,113 @@ mismatch samples at ss_hot:
      - INL (LSB)
      - epsilon
      - noise (V², estimate)
+     - n_a² (V², estimate)
+     - n_t² (V², estimate)
      - gain (dB)
      - 0.8 V step (mV)
+     - refused
      - block time (s)
    * - 1
-     - 59.33
-     - 0.281
-     - 0.250
-     - 9.27e-04
-     - 8.25e-08
-     - 75.0
-     - 0.07
-     - 97.2
+     - 59.48
+     - 0.219
+     - 0.488
+     - 7.20e-04
+     - 7.61e-08
+     - 1.05e-07
+     - 5.04e-08
+     - 76.4
+     - 0.03
+     - 2
+     - 123.6
    * - 2
-     - 59.06
-     - 0.281
-     - 0.566
-     - 2.22e-03
-     - 9.49e-08
-     - 73.8
-     - 1.36
-     - 104.5
-   * - 3
-     - 59.30
-     - 0.251
-     - 0.358
-     - 5.53e-04
-     - 8.47e-08
-     - 74.0
-     - 0.13
-     - 108.9
-   * - 4
      - 59.22
-     - 0.250
-     - 0.348
-     - 9.00e-04
-     - 8.83e-08
-     - 72.4
-     - 0.54
-     - 102.5
-   * - 5
-     - 59.58
      - 0.281
-     - 0.395
-     - 8.84e-04
-     - 7.78e-08
-     - 77.6
-     - 0.12
-     - 97.7
-   * - 6
+     - 0.331
+     - 1.39e-03
+     - 7.73e-08
+     - 1.07e-07
+     - 5.17e-08
+     - 75.8
+     - 0.03
+     - 2
+     - 109.6
+   * - 3
      - 59.31
      - 0.250
-     - 0.509
-     - 7.13e-04
-     - 8.48e-08
+     - 0.319
+     - 4.90e-04
+     - 8.43e-08
+     - 1.22e-07
+     - 5.88e-08
      - 75.2
-     - 0.04
-     - 99.2
-   * - 7
-     - 59.10
-     - 0.281
-     - 0.541
-     - 1.26e-03
-     - 8.49e-08
-     - 75.1
-     - 0.15
-     - 97.8
-   * - 8
+     - 0.31
+     - 3
+     - 122.4
+   * - 4
      - 59.19
      - 0.250
-     - 0.241
-     - 9.09e-04
-     - 9.06e-08
-     - 74.1
-     - 0.63
-     - 85.7
+     - 0.536
+     - 6.58e-04
+     - 8.76e-08
+     - 1.28e-07
+     - 6.18e-08
+     - 75.4
+     - 0.57
+     - 2
+     - 121.0
+   * - 5
+     - 59.26
+     - 0.250
+     - 0.447
+     - 1.26e-03
+     - 8.60e-08
+     - 1.25e-07
+     - 6.03e-08
+     - 74.9
+     - 0.13
+     - 4
+     - 102.0
+   * - 6
+     - 59.48
+     - 0.250
+     - 0.587
+     - 5.09e-04
+     - 7.63e-08
+     - 1.05e-07
+     - 5.09e-08
+     - 75.8
+     - 0.02
+     - 2
+     - 101.4
+   * - 7
+     - 59.31
+     - 0.281
+     - 0.524
+     - 1.18e-03
+     - 7.76e-08
+     - 1.08e-07
+     - 5.22e-08
+     - 75.1
+     - 0.02
+     - 3
+     - 105.6
+   * - 8
+     - 59.57
+     - 0.282
+     - 0.210
+     - 3.14e-04
+     - 7.36e-08
+     - 1.00e-07
+     - 4.80e-08
+     - 76.8
+     - 0.08
+     - 2
+     - 89.4
 
-The rows model_sndr, model_dnl and model_inl are met, and the stretch SNDR of 59 dB is met with
-0.06 dB to spare (0.13 dB in the CI run of commit cd1e413, with the earlier drawing of the core). The DNL
-of 0.25 to 0.28 LSB is the quarter-LSB spacing of the fine levels once the weights are fractional. The
-block simulations took 86 to 109 s a sample with the rest of CI running beside them.
+The rows model_sndr, model_dnl and model_inl are met, and the stretch SNDR of 59 dB is met with the
+transfer configuration's noise counted, by 0.19 dB in the worst sample (59.19 to 59.57 dB). The DNL
+of 0.22 to 0.28 LSB is the quarter-LSB spacing of the fine levels once the weights are fractional. The
+block simulations took 89 to 124 s a sample with the rest of CI running beside them.
 
 The ramp is converted without noise, so that its histogram gives the static transfer of the calibrated
 converter, while calibration and the sine carry the noise. An earlier version of the bench converted the
@@ -242,9 +270,11 @@ ramp with noise at 32 conversions a code (the same ``signoff sim`` command, 2026
 code then scattered by about 0.08 LSB rms, and the largest DNL read 0.28 to 0.50 LSB on the same
 calibrations.
 
-The input-referred noise estimate of 7.8 to 9.5·10⁻⁸ V² is above the architecture's budget of
-6·10⁻⁸ V². Of it, 1.45·10⁻⁸ V² is the sampling kT/C and most of the rest is the amplifier's output noise
-of 1.6 to 2.1·10⁻⁷ V² in the amplify configuration, which enters at a quarter in the first cycle.
+The input-referred noise estimate of 7.4e-08 to 8.8e-08 V² is above the architecture's budget of
+6·10⁻⁸ V². Of it, 1.45·10⁻⁸ V² is the sampling kT/C, and most of the rest is the amplifier's noise that
+CH keeps in amplify (1.00e-07 to 1.28e-07 V²), which enters at a quarter in the first cycle, and that Cs
+and Cf keep in transfer (4.80e-08 to 6.18e-08 V²). With the decks' own networks and the output's noise
+(CI run of commit dcb83da) the estimate read 7.8 to 9.5·10⁻⁸ V² and the SNDR 59.06 to 59.58 dB.
 
 Calibration noise
 -----------------

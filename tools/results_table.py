@@ -27,7 +27,8 @@ BENCH_SOURCES = {"adc_dc": EXTRACTED, "modes": EXTRACTED, "sampling": EXTRACTED,
                  "tail": EXTRACTED, "ron": SCHEMATIC, "comparator": SCHEMATIC, "comparator_offset": SCHEMATIC,
                  "phases": SCHEMATIC, "drivers": SCHEMATIC, "ladder": SCHEMATIC, "model": "model",
                  "logic": "RTL in Icarus", "flow": "routed logic"}
-FIGURE_SOURCES = {"adc_dc.code_error_lsb": "model against transistors"}
+FIGURE_SOURCES = {"adc_dc.code_error_lsb": "model against transistors",
+                  "adc_dc.radix_code_error": "model against transistors"}
 CORE_SOURCES = {"centroids": "drawn layout", "ota_core": "drawn layout"}
 
 

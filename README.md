@@ -28,34 +28,36 @@ table over the corners and the main curves.
 
 <!-- results table: written by tools/results_table.py -->
 
-From the final .ci/run on a fresh clone of commit bf04d5c on 2026-12-26 (empty HOME, rc 0, wall time 3466 s). Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic. The drawn core's centroid rows and its area come from the drawn GDS. Model figures come from the Python model on block simulations at the row's corner.
+From the .ci/run on a fresh clone of commit 30c1d88 on 2026-12-26 (empty HOME, rc 2 because the planted Cs fault stopped the model bench instead of failing it, mended in commit 11b4dc3 without moving any figure of the clean tree). Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic. The drawn core's centroid rows and its area come from the drawn GDS. Model figures come from the Python model on block simulations at the row's corner.
 
 | Configuration | Row | Limit | At tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
-| adc | power | at most 300 uW | 167.1 | 167.08 | tt | met | transistors, extracted core |
+| adc | power | at most 300 uW | 167.1 | 167.07 | tt | met | transistors, extracted core |
 | adc | dc_fit_tt | at most 3 LSB | 0.3929 | 0.39286 | tt | met | transistors, extracted core |
 | adc | dc_fit | at most 3 LSB | 0.3929 | 0.41667 | ss_cold | met | transistors, extracted core |
-| adc | settling | at most 0.78 mV | 0.0111 | 0.2536 | ss_cold | met | transistors, extracted core |
-| adc | dm_phase_margin | at least 60 deg | 76.83 | 74.59 | ff_cold | met | transistors, extracted core |
-| adc | cm_phase_margin | at least 50 deg | 51.5 | 51.5 | tt | met | transistors, extracted core |
-| adc | cm_bandwidth | at least 1 | 0.3141 | 0.3101 | ff_cold | missed (stretch) | transistors, extracted core |
+| adc | settling | at most 0.78 mV | 0.0133 | 0.0974 | ss_cold | met | transistors, extracted core |
+| adc | dm_phase_margin | at least 60 deg | 78.71 | 75.16 | ff_cold | met | transistors, extracted core |
+| adc | cm_phase_margin | at least 50 deg | 51.58 | 51.15 | ff_cold | met | transistors, extracted core |
+| adc | cm_bandwidth | at least 1 | 0.3104 | 0.3084 | ff_cold | missed (stretch) | transistors, extracted core |
 | adc | cm_error | at most 15 mV | 8.651 | 10.312 | ff_cold sample 2 | met | transistors, extracted core |
 | adc | startup | at most 10 us | 2.637 | 3.0858 | ss_hot | met | transistors, extracted core |
-| adc | model_sndr | at least 56 dB | not run | 59.062 | ss_hot sample 2 | met | model |
-| adc | model_sndr_stretch | at least 59 dB | not run | 59.062 | ss_hot sample 2 | met (stretch) | model |
-| adc | model_dnl | at most 0.5 LSB | not run | 0.28148 | ss_hot sample 7 | met | model |
-| adc | model_inl | at most 1 LSB | not run | 0.56646 | ss_hot sample 2 | met | model |
+| adc | model_sndr | at least 56 dB | not run | 59.187 | ss_hot sample 4 | met | model |
+| adc | model_sndr_stretch | at least 59 dB | not run | 59.187 | ss_hot sample 4 | met (stretch) | model |
+| adc | model_dnl | at most 0.5 LSB | not run | 0.28158 | ss_hot sample 8 | met | model |
+| adc | model_inl | at most 1 LSB | not run | 0.58748 | ss_hot sample 6 | met | model |
 | adc | model_agreement | at most 1 LSB | 0 | 1 | ss_cold | met | model against transistors |
 | adc | logic_bench | at most 0 | 0 | 0 | tt | met | RTL in Icarus |
 | adc | logic_reset | at most 0 | 0 | 0 | tt | met | RTL in Icarus |
 | adc | logic_setup_slack | at least 0 ns | 20.61 | 20.612 | tt | met | routed logic |
 | adc | logic_hold_slack | at least 0 ns | 0.1286 | 0.1286 | tt | met | routed logic |
 | adc | logic_route | at most 0 | 0 | 0 | tt | met | routed logic |
+| adc | radix_agreement | at most 900 codes | 2844 | 4186 | ff_cold | missed | model against transistors |
 | review | follower_slope | at most 3 % | 0.9553 | 1.1166 | ff_cold | met | transistors, extracted core |
 | review | dda_headroom | at least 0.25 V | 0.6103 | 0.40413 | ss_cold | met | transistors, extracted core |
 | review | cm_inject | at most 1.5 mV | 0.1751 | 0.219 | ss_hot | met | transistors, extracted core |
 | review | cm_skew | at most 1 mV | 0.165 | 0.20716 | ss_hot | met | transistors, extracted core |
-| review | fast_gm | at least 60 uS | 66.97 | 60.72 | ss_hot | met | transistors, extracted core |
+| review | fast_gm | at least 60 uS | 66.91 | 60.73 | ss_hot | met | transistors, extracted core |
+| review | cm_phase_margin_swing | at least 50 deg | 32.11 | 0.3409 | ff_cold | missed | transistors, extracted core |
 | review | tail_spread | at most 4.4 uA | 3.056 | 3.5725 | ff_cold, sigma of 8 samples | met | transistors, extracted core |
 | review | clock0_transfer | at most 1 mV | 0.1939 | 0.23735 | ss_hot | met | transistors, extracted core |
 | review | cal_dac_step | at most 0.5 mV | 0.4174 | 0.53035 | ff_cold | missed | transistors, extracted core |
@@ -78,7 +80,7 @@ From the final .ci/run on a fresh clone of commit bf04d5c on 2026-12-26 (empty H
 | review | offset_up_plus | at least -60, at most 60 mV | -53.9 | -53.902 | tt, 3sigma of 8 samples | met | transistors, schematic |
 | review | offset_up_minus | at least -60, at most 60 mV | 50.76 | 50.765 | tt, 3sigma of 8 samples | met | transistors, schematic |
 | review | offset_worst | at most 60 mV | 33.79 | 33.789 | tt sample 3 | met | transistors, schematic |
-| ota_core | settling | at most 0.78 mV | 0.0111 | 0.2536 | ss_cold | met | extracted core |
+| ota_core | settling | at most 0.78 mV | 0.0133 | 0.0974 | ss_cold | met | extracted core |
 | ota_core | wiring_input | at most 2 % | 0.6311 | 0.63108 | tt | met | extracted core |
 | ota_core | wiring_fold | at most 2 % | 1.242 | 1.2423 | tt | met | extracted core |
 | ota_core | wiring_output | at most 2 % | 0.1597 | 0.15973 | tt | met | extracted core |
@@ -272,26 +274,23 @@ the same eight inputs. The mode figures of the design review's R3 come from a 12
 converter again. The model bench runs the block simulations for each of its eight ss_hot samples,
 and the logic flow's bench takes 6 to 12 minutes on two threads.
 
-The final CI run of the results table (commit bf04d5c) took 3466 s on 8 cores, those of commits dcb83da
-and ff6c134 before it 3241 s and 4111 s, against 1528 s for commit 8dc22ac in an earlier session. The
-converter runs of bf04d5c took 1707 s at tt, 1795 s at ss_cold, 1746 s at ss_hot and 2269 s at ff_cold
-(2706 s at most in the run of ff6c134), with 51,534 to 53,651 accepted and 19,249 to 20,209 rejected time
-points and 296,036 to 427,128 Newton iterations in every one of these runs (ngspice's rusage, printed by
-.ci/run), the same counts as before the core was redrawn. `tools/deck_cpu.sh 7e2cd29` ran the deck of
-commit 7e2cd29, with the earlier drawing of the core, and the current deck side by side at tt on
-2026-12-26: 1709 s and 1733 s of CPU, at 51,614 and 51,534 time points. So the redrawn core costs the deck
-no time; the machine is slower than in the earlier session. It is an AMD EPYC of family 23, model 1, with
-8 cores under KVM, and runs lose speed when they share it: eight copies of the settle bench at tt at once
-took 34.8 s each, four took 23.2 s and one alone 20.6 s (`signoff sim signoff/adc.toml settle --corner
-tt`, 2026-12-26).
+The CI run of the results table (commit 30c1d88) took about 3000 s on 8 cores, 906 s of it in the
+converter configuration's three faults, against 3466 s for commit bf04d5c and 1528 s for commit 8dc22ac in
+an earlier session. Its converter runs took 1135 s at tt, 1196 s at ss_cold, 1138 s at ss_hot and 1468 s
+at ff_cold (1707 to 2269 s in the run of bf04d5c and 2706 s at most in that of ff6c134), with 51,515 to
+53,688 accepted time points, the same counts as before; the machine was less loaded. `tools/deck_cpu.sh
+7e2cd29` ran the deck of commit 7e2cd29, with the earlier drawing of the core, and the current deck side
+by side at tt on 2026-12-26: 1709 s and 1733 s of CPU, at 51,614 and 51,534 time points. So the redrawn
+core costs the deck no time. The machine is an AMD EPYC of family 23, model 1, with 8 cores under KVM,
+and runs lose speed when they share it: eight copies of the settle bench at tt at once took 34.8 s each,
+four took 23.2 s and one alone 20.6 s (`signoff sim signoff/adc.toml settle --corner tt`, 2026-12-26).
 
-In the run of bf04d5c the converter's configuration ran its four converter runs first, as the locked rows
-come in that order, then the other benches, with the flow's bench last (581 s), and then its three faults
-(568 s); the review's configuration ended after 2410 s. .ci/run prints the sum of every run's
-single-thread time (each run's folder from its oldest to its newest entry): 21,986 s, or 2748 s on 8 cores
-with no core idle, so no order of the jobs brings CI within 30 minutes on this machine. The converter runs
-are 7538 s of it and the review's sampling bench, twelve runs of two channel copies at reltol 1e-4,
-5674 s; both would have to run in less than half the time, with no core idle.
+The converter's configuration runs its four converter runs first, as the locked rows come in that order,
+then the other benches, with the flow's bench last, and then its three faults. The runs of the 30c1d88
+CI add up to 16,451 s of single-thread time (each run's folder from its oldest to its newest entry, the
+sum that .ci/run prints), or 2056 s on 8 cores with no core idle, so no order of the jobs brings CI within
+30 minutes on this machine (21,986 s in the run of bf04d5c). The model's amplify deck now takes about
+80 s a run with the comparators as its load, where the deck with its own network took 24 s.
 
 The deck's CPU time is not halved against commit 8d23c3f either. The time goes into the first 10 ns after
 each clock edge, where the phase generator, the drivers and the comparators switch, and three quarters of
