@@ -142,8 +142,9 @@ stage's cycle gain), ``noise_estimate_v2`` (input-referred), ``amp_noise_estimat
 ratios, ``amp_gain_db``, ``inverse_beta``, the summing-node offset, ``settle_error_mv`` (the 0.8 V step at
 165 ns against the end of its clock), ``common_mode_mv``, ``staircase_refused`` and the five offsets.
 
-The model bench in the CI run of commit 30c1d88 (.ci/run on a fresh clone, empty HOME, 2026-12-26) gave these figures on the schematic MDAC, comparator, ladder and bias and
-the redrawn, extracted ota_core, 8 mismatch samples at ss_hot. n_a² and n_t² are the amplifier's noise that
+The model bench in the CI run of commit 30c1d88 (.ci/run on a fresh clone, empty HOME, 2026-12-26) gave
+these figures on the schematic MDAC, comparator, ladder and bias and the redrawn, extracted ota_core, 8
+mismatch samples at ss_hot. n_a² and n_t² are the amplifier's noise that
 CH keeps in amplify and that Cs and Cf keep in transfer, and "refused" counts the staircase's points left
 out for a moving common mode.
 
@@ -270,10 +271,10 @@ ramp with noise at 32 conversions a code (the same ``signoff sim`` command, 2026
 code then scattered by about 0.08 LSB rms, and the largest DNL read 0.28 to 0.50 LSB on the same
 calibrations.
 
-The input-referred noise estimate of 7.4e-08 to 8.8e-08 V² is above the architecture's budget of
+The input-referred noise estimate of 7.4 to 8.8·10⁻⁸ V² is above the architecture's budget of
 6·10⁻⁸ V². Of it, 1.45·10⁻⁸ V² is the sampling kT/C, and most of the rest is the amplifier's noise that
-CH keeps in amplify (1.00e-07 to 1.28e-07 V²), which enters at a quarter in the first cycle, and that Cs
-and Cf keep in transfer (4.80e-08 to 6.18e-08 V²). With the decks' own networks and the output's noise
+CH keeps in amplify (1.00 to 1.28·10⁻⁷ V²), which enters at a quarter in the first cycle, and that Cs
+and Cf keep in transfer (4.8 to 6.2·10⁻⁸ V²). With the decks' own networks and the output's noise
 (CI run of commit dcb83da) the estimate read 7.8 to 9.5·10⁻⁸ V² and the SNDR 59.06 to 59.58 dB.
 
 Calibration noise
