@@ -101,9 +101,34 @@ within 0.1 mV of its value at every crossing.
 Results
 -------
 
-These runs took the settle and loop benches with their own copies of the switched-capacitor network.
-Those benches now instantiate the MDAC cell, and the loop bench also probes the common-mode loop at full
-swing (doc/design_review.rst, M1 and M7).
+The run of 2026-12-26 on commit 64b347c (``make crossings CROSSINGS_JOBS=3``, 33 minutes beside a CI
+run) took the settle and loop benches on the MDAC cell, and the loop bench also probes the common-mode
+loop with the outputs 0.8 V apart (doc/design_review.rst, M1 and M7). Every one of the 16 rows below is met
+again. cm_phase_margin reads 50.3 deg (ss_cold_high_vdd) to 54.1 deg, dm_phase_margin 78.1 to 85.2 deg,
+settling at most 0.097 mV and late_input_sample at most 0.012 LSB. The new row cm_phase_margin_swing
+fails at six of the seven crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - cm_phase_margin_swing (deg)
+   * - ss_cold_low_vdd
+     - 14.5
+   * - ss_cold_high_vdd
+     - 11.8
+   * - ff_hot_low_vdd
+     - 48.0
+   * - ss_low_rc_cold
+     - 8.8
+   * - ss_low_rc_hot
+     - 46.2
+   * - ff_high_rc_cold
+     - 6.7
+   * - ff_high_rc_hot
+     - 52.1
+
+The table below keeps the figures of the earlier run, with the benches' own copies of the network.
 
 The figures below come from ``make crossings CROSSINGS_JOBS=5`` (``signoff run signoff/crossings.toml -j
 5``) on 2026-12-26, on the redrawn core of commit 995f512, which took 17 minutes (``make
