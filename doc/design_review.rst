@@ -274,8 +274,8 @@ M7 and M8 were found while the fixes were run.
      - blocks the design
      - The loop bench probes the common-mode loop at full swing in amplify and transfer, and the review
        row cm_phase_margin_swing holds it to the specification's 50 deg. The CMFB is not yet changed.
-     - cm_phase_margin_swing: missed at tt, ss_cold and ff_cold (signoff sim, 2026-12-26), listed in
-       signoff/pending.
+     - cm_phase_margin_swing: missed at tt, ss_cold and ff_cold (CI run of commit 30c1d88) and at six of
+       the seven crossings (doc/crossings.rst), listed in signoff/pending.
    * - M8
      - The transistors amplify a residue resampled from CH with a gain of 2.0036 at tt, against 1.9995
        from the sampled input and the model's 1.9989, while CH holds the residue within 0.05 mV. The
