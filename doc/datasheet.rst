@@ -119,7 +119,7 @@ Electrical characteristics
 
 .. electrical table: written by tools/datasheet_table.py
 
-From the final .ci/run on a fresh clone of commit 64b347c on 2026-12-26. Typ is the tt value, or the mean of the samples where a row has one corner.
+From the final .ci/run on a fresh clone of commit 9c9d12b on 2026-12-26. Typ is the tt value, or the mean of the samples where a row has one corner.
 
 .. list-table::
    :header-rows: 1

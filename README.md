@@ -28,7 +28,7 @@ table over the corners and the main curves.
 
 <!-- results table: written by tools/results_table.py -->
 
-From the final .ci/run on a fresh clone of commit 64b347c on 2026-12-26 (empty HOME, rc 0, wall time 3487 s with a crossings run beside it); every configuration's values.csv equals that of the CI run of commit 30c1d88. Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic. The drawn core's centroid rows and its area come from the drawn GDS. Model figures come from the Python model on block simulations at the row's corner.
+From the final .ci/run on a fresh clone of commit 9c9d12b on 2026-12-26 (empty HOME, rc 0, wall time 2736 s, runs in all 15,055 s of single-thread time); every configuration's values.csv equals those of the CI runs of commits 30c1d88 and 64b347c. Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic. The drawn core's centroid rows and its area come from the drawn GDS. Model figures come from the Python model on block simulations at the row's corner.
 
 | Configuration | Row | Limit | At tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -101,9 +101,9 @@ From the final .ci/run on a fresh clone of commit 64b347c on 2026-12-26 (empty H
 
 The settle, loop, amplify and noise decks instantiate the MDAC cell instead of drawing their own copy of
 its network, and the noise deck reads what the capacitors keep in both phases. Before: the CI run of
-commit bf04d5c. After: the CI runs of commits 30c1d88 and 64b347c, which gave the same figures. Both are
-on the extracted core and the schematic blocks, and the model figures come from the model on block
-simulations.
+commit bf04d5c. After: the CI runs of commits 30c1d88, 64b347c and 9c9d12b, which gave the same
+figures. Both are on the extracted core and the schematic blocks, and the model figures come from the
+model on block simulations.
 
 | Figure | Before | After |
 |---|---|---|
@@ -276,8 +276,9 @@ converter again. The model bench runs the block simulations for each of its eigh
 and the logic flow's bench takes 6 to 12 minutes on two threads.
 
 The CI run of commit 30c1d88 took about 3000 s on 8 cores, 906 s of it in the converter configuration's
-three faults, and the final one of the results table (commit 64b347c) 3487 s with a crossings run on three
-more cores beside it (20,582 s of single-thread time there), against 3466 s for commit bf04d5c and 1528 s for commit 8dc22ac in
+three faults, that of commit 64b347c 3487 s with a crossings run on three more cores beside it (20,582 s
+of single-thread time there), and the final one of the results table (commit 9c9d12b) 2736 s, with its
+converter runs at 952 to 1358 s and 15,055 s of single-thread time, against 3466 s for commit bf04d5c and 1528 s for commit 8dc22ac in
 an earlier session. Its converter runs took 1135 s at tt, 1196 s at ss_cold, 1138 s at ss_hot and 1468 s
 at ff_cold (1707 to 2269 s in the run of bf04d5c and 2706 s at most in that of ff6c134), with 51,515 to
 53,688 accepted time points, the same counts as before; the machine was less loaded. `tools/deck_cpu.sh
