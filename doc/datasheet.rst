@@ -4,9 +4,10 @@ Llacyra datasheet
 Llacyra is a 10-bit, 250 kS/s analog-to-digital converter for one I or Q channel of a narrowband
 receiver's baseband, on SKY130 at 1.8 V. It converts a ±0.8 V differential input with a single fully
 differential 1.5-bit switched-capacitor stage that is used eleven times per conversion, and it calibrates
-its interstage gain in the digital domain every time it leaves reset. Supply power is 167 µW at the
-typical corner, from the transistor-level simulation of the whole converter with the extracted amplifier
-core (CI run of commit ff6c134).
+its interstage gain in the digital domain every time it leaves reset. Supply power is 167 µW from VDD
+for the analog blocks at the typical corner, from the transistor-level simulation of the whole converter
+with the extracted amplifier core (CI run of commit 9c9d12b). The logic draws from the same VDD and is not
+included, because its co-simulation model draws no supply current, and its power has not been simulated.
 
 Pins
 ----
@@ -53,7 +54,7 @@ Pins
    * - DOUT[9:0]
      - output
      - logic
-     - offset-binary code, 0 for −0.8 V and 1023 for +0.8 V
+     - offset-binary code, 512 at 0 V; the end codes are given under Operation
    * - CAL_DONE
      - output
      - logic
@@ -75,8 +76,12 @@ on DOUT for eleven clocks. The latency from the sampling instant to the new DOUT
 can capture it at the next CLK fall or later. The logic flow times it for capture at the next fall.
 
 The decisions are ternary, and the logic adds them with weights Wk = 2^(12−k)·(1 + (k−1)·ε) in eighth-LSB
-units, where ε is the stage's radix error measured at calibration. The input range clamps at codes 0 and
-1023 and never wraps.
+units, where ε is the stage's radix error measured at calibration. The code clamps and never wraps. It
+reaches 0 and 1023 only where calibration finds a radix code E = ε·2^20 of −1294 or more, since for a
+negative E the largest weighted sum falls short of full scale by about 0.99·|E|/2048 LSB. The
+transistor runs calibrate to E of −2266 at tt and −3608 at ff_cold (CI run of commit 30c1d88, extracted
+amplifier core), where the code spans only 1 to 1022 and 2 to 1021, because the stage's recycled gain is
+above 2.
 
 Reset and calibration
 ---------------------
@@ -256,13 +261,15 @@ From the final .ci/run on a fresh clone of commit 9c9d12b on 2026-12-26. Typ is 
 .. end of electrical table
 
 Two figures of the table miss their bounds and are open items of the sign-off. With the outputs a full
-residue apart (1.3 and 0.5 V) the common-mode loop keeps little or no phase margin at tt, ss_cold and
-ff_cold, where it keeps 50 deg or more with the outputs balanced, and at ff_cold the output common mode
-rings at 2.9 MHz after a full-scale step. The converter bench's codes still fit within 0.42 LSB at every
-corner, since the common mode largely cancels in the differential residue, but the CMFB must be changed
-before the macro is used at the fast corner. The model's radix code E differs from the transistors' by more than its bound, because
-the transistors amplify a recycled residue with a gain about 0.2 % above the model's. Calibration corrects
-each side's own radix, so the codes of model and transistors still agree within 1 LSB.
+residue apart (1.3 and 0.5 V) the common-mode loop keeps 32.1 deg at tt, 14.5 deg at ss_cold and 0.34 deg
+at ff_cold (CI run of commit 30c1d88), and 6.7 to 48.0 deg at six of the seven crossings (make crossings
+on commit 64b347c, doc/crossings.rst), against 50 deg; with the outputs balanced it keeps 50 deg or more.
+At ff_cold the output common mode rings at 2.9 MHz after a full-scale step. The converter bench's codes
+still fit within 0.42 LSB at every corner, since the common mode largely cancels in the differential
+residue, but the CMFB must be changed before the macro is used. The model's radix code E differs from
+the transistors' by more than its bound, because the transistors amplify a recycled residue with a gain
+about 0.2 % above the model's. Calibration corrects each side's own radix, so the codes of model and
+transistors still agree within 1 LSB.
 
 Curves
 ------
