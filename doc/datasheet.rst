@@ -6,7 +6,7 @@ receiver's baseband, on SKY130 at 1.8 V. It converts a ±0.8 V differential inpu
 differential 1.5-bit switched-capacitor stage that is used eleven times per conversion, and it calibrates
 its interstage gain in the digital domain every time it leaves reset. Supply power is 167 µW from VDD
 for the analog blocks at the typical corner, from the transistor-level simulation of the whole converter
-with the extracted amplifier core (CI run of commit 9c9d12b). The logic draws from the same VDD and is not
+with the extracted amplifier core (CI runs of commits 9c9d12b and 69a1b4d). The logic draws from the same VDD and is not
 included, because its co-simulation model draws no supply current, and its power has not been simulated.
 
 Pins
@@ -124,7 +124,7 @@ Electrical characteristics
 
 .. electrical table: written by tools/datasheet_table.py
 
-From the final .ci/run on a fresh clone of commit 9c9d12b on 2026-12-26. Typ is the tt value, or the mean of the samples where a row has one corner.
+From the final .ci/run on a fresh clone of commit 69a1b4d on 2026-12-27. Typ is the tt value, or the mean of the samples where a row has one corner.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ From the final .ci/run on a fresh clone of commit 9c9d12b on 2026-12-26. Typ is 
      - Corners
      - Source
    * - Supply power
-     - 250 kS/s, 1.8 V, 27 C
+     - 250 kS/s, 1.8 V, 27 C; analog blocks, logic not included
      - 167
      - 167
      - 167
@@ -226,7 +226,7 @@ From the final .ci/run on a fresh clone of commit 9c9d12b on 2026-12-26. Typ is 
      - tt, ss_cold, ss_hot, ff_cold
      - extracted amplifier core
    * - Output common-mode error
-     - 1.6 Vpp differential, 8 mismatch samples
+     - DC, outputs held at 1.3 and 0.5 V either way and balanced, 8 mismatch samples
      - 0.373
      - 3.03
      - 10.3

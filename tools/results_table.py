@@ -31,7 +31,7 @@ FIGURE_SOURCES = {"adc_dc.code_error_lsb": "model against transistors",
                   "adc_dc.radix_code_error": "model against transistors"}
 CORE_SOURCES = {"centroids": "drawn layout", "ota_core": "drawn layout"}
 # condition that a row's figure holds under, where its row name does not give it
-NOTES = {("adc", "power"): "analog blocks; logic not included",
+NOTES = {("adc", "power"): "analog blocks, logic not included",
          ("adc", "cm_error"): "DC, outputs held at 1.3 and 0.5 V either way and balanced"}
 
 
