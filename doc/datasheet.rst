@@ -6,8 +6,9 @@ receiver's baseband, on SKY130 at 1.8 V. It converts a ±0.8 V differential inpu
 differential 1.5-bit switched-capacitor stage that is used eleven times per conversion, and it calibrates
 its interstage gain in the digital domain every time it leaves reset. Supply power is 167 µW from VDD
 for the analog blocks at the typical corner, from the transistor-level simulation of the whole converter
-with the extracted amplifier core (CI runs of commits 9c9d12b and 69a1b4d). The logic draws from the same VDD and is not
-included, because its co-simulation model draws no supply current, and its power has not been simulated.
+with the extracted amplifier core (CI runs of commits 9c9d12b and 69a1b4d). The logic draws from the
+same VDD and is not included, because its co-simulation model draws no supply current, and its power has
+not been simulated.
 
 Pins
 ----
