@@ -55,7 +55,7 @@ Pins
    * - DOUT[9:0]
      - output
      - logic
-     - offset-binary code, 512 at 0 V; the end codes are given under Operation
+     - offset-binary code, 512 at 0 V (end codes under Operation)
    * - CAL_DONE
      - output
      - logic
@@ -264,8 +264,8 @@ From the final .ci/run on a fresh clone of commit 69a1b4d on 2026-12-27. Typ is 
 Two figures of the table miss their bounds and are open items of the sign-off. With the outputs a full
 residue apart (1.3 and 0.5 V) the common-mode loop keeps 32.1 deg at tt, 14.5 deg at ss_cold and 0.34 deg
 at ff_cold (CI run of commit 30c1d88), and 6.7 to 48.0 deg at six of the seven crossings (make crossings
-on commit 64b347c, doc/crossings.rst), against 50 deg; with the outputs balanced it keeps 50 deg or more.
-At ff_cold the output common mode rings at 2.9 MHz after a full-scale step. The converter bench's codes
+on commit 64b347c, doc/crossings.rst), against 50 deg. With the outputs balanced it keeps 50 deg or
+more. At ff_cold the output common mode rings at 2.9 MHz after a full-scale step. The converter bench's codes
 still fit within 0.42 LSB at every corner, since the common mode largely cancels in the differential
 residue, but the CMFB must be changed before the macro is used. The model's radix code E differs from
 the transistors' by more than its bound, because the transistors amplify a recycled residue with a gain

@@ -15,9 +15,14 @@ END = ".. end of electrical table"
 
 EXTRACTED = "schematic blocks, extracted amplifier core"
 
+# conditions that the README's results table repeats
+POWER_SCOPE = "analog blocks only, logic not included"
+CM_ERROR_CONDITION = "DC, differential output at −0.8, 0 and +0.8 V"
+
 # configuration, row, parameter, condition, unit, source
 ROWS = [
-    ("adc", "power", "Supply power", "250 kS/s, 1.8 V, 27 C; analog blocks, logic not included", "µW", "transistors: " + EXTRACTED),
+    ("adc", "power", "Supply power", f"250 kS/s, 1.8 V, 27 C, {POWER_SCOPE}", "µW",
+     "transistors: " + EXTRACTED),
     ("adc", "dc_fit", "DC linearity", "eight inputs over ±0.72 V, largest distance from the best-fit line", "LSB",
      "transistors: " + EXTRACTED),
     ("adc", "model_agreement", "Model against transistors", "largest code difference, same eight inputs",
@@ -36,7 +41,7 @@ ROWS = [
     ("review", "cm_phase_margin_swing", "Common-mode-loop phase margin at full swing",
      "outputs at 1.3 and 0.5 V, amplify and transfer", "deg", "extracted amplifier core"),
     ("adc", "cm_error", "Output common-mode error",
-     "DC, outputs held at 1.3 and 0.5 V either way and balanced, 8 mismatch samples", "mV",
+     f"{CM_ERROR_CONDITION}, largest of the three, 8 mismatch samples", "mV",
      "extracted amplifier core"),
     ("adc", "startup", "Start-up", "VDD or EN rising to output common mode within 15 mV", "µs",
      "extracted amplifier core"),

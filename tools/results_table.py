@@ -10,6 +10,8 @@ import re
 import sys
 import tomllib
 
+from datasheet_table import CM_ERROR_CONDITION, POWER_SCOPE
+
 CONFIGURATIONS = ["adc", "review", "ota_core"]
 START = "<!-- results table: written by tools/results_table.py -->"
 END = "<!-- end of results table -->"
@@ -31,8 +33,7 @@ FIGURE_SOURCES = {"adc_dc.code_error_lsb": "model against transistors",
                   "adc_dc.radix_code_error": "model against transistors"}
 CORE_SOURCES = {"centroids": "drawn layout", "ota_core": "drawn layout"}
 # condition that a row's figure holds under, where its row name does not give it
-NOTES = {("adc", "power"): "analog blocks, logic not included",
-         ("adc", "cm_error"): "DC, outputs held at 1.3 and 0.5 V either way and balanced"}
+NOTES = {("adc", "power"): POWER_SCOPE, ("adc", "cm_error"): CM_ERROR_CONDITION}
 
 
 def row_names(configuration):
@@ -111,7 +112,7 @@ def lines(build, label):
             at_tt = typical.get(row)
             shown = f"{pick(at_tt, entry['limit']):.4g}" if at_tt else "not run"
             unit = f" {entry['unit']}" if entry["unit"] not in ("", "-") else ""
-            note = f"; {NOTES[name, row]}" if (name, row) in NOTES else ""
+            note = f" ({NOTES[name, row]})" if (name, row) in NOTES else ""
             out.append(f"| {name} | {row} | {entry['limit']}{unit} | {shown} | {entry['worst']} | "
                        f"{entry['where']} | {status(entry['status'])} | {source(name, entry['figure'])}{note} |")
     return out + ["", END]
