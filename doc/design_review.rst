@@ -287,10 +287,11 @@ M7 and M8 were found while the fixes were run.
 Status
 ------
 
-In the CI run of the README's results table every row of the review configuration but one is met, and
-review ends SIGNOFF OPEN with cal_dac_step (R3) listed in signoff/pending. On the redrawn core it reads
-0.530 mV at ff_cold against 0.5 mV, where the earlier drawing gave 0.450 mV, and three recorded attempts
-on the fingering of the OTA's output devices did not bring it under the bound (doc/failures.rst).
+In the CI run of the README's results table every row of the review configuration but two is met, and
+review ends SIGNOFF OPEN with cal_dac_step (R3) and cm_phase_margin_swing (M7) listed in signoff/pending.
+On the redrawn core cal_dac_step reads 0.530 mV at ff_cold against 0.5 mV, where the earlier drawing gave
+0.450 mV, and three recorded attempts on the fingering of the OTA's output devices did not bring it under
+the bound (doc/failures.rst).
 late_input_sample (R4) reads 0.012 LSB against 0.1 LSB on the extracted core, since vip and vin now
 differ by 0.6 % in wiring capacitance. The other R3 figures come from the channel bench at every corner:
 the clock-0 transfer is within 0.24 mV of the sampled input, and the first switch closes at least

@@ -28,18 +28,18 @@ table over the corners and the main curves.
 
 <!-- results table: written by tools/results_table.py -->
 
-From the final .ci/run on a fresh clone of commit 69a1b4d on 2026-12-27 (empty HOME, rc 0, wall time 3096 s, runs in all 15,806 s of single-thread time); every figure of the table is the same as in the CI run of commit 9c9d12b. Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic. The drawn core's centroid rows and its area come from the drawn GDS. Model figures come from the Python model on block simulations at the row's corner.
+From the final .ci/run on a fresh clone of commit fe12bc0 on 2026-12-27 (empty HOME, rc 0, wall time 3258 s, runs in all 16,897 s of single-thread time); every figure of the table is the same as in the CI runs of commits 9c9d12b and 69a1b4d. Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic. The drawn core's centroid rows and its area come from the drawn GDS. Model figures come from the Python model on block simulations at the row's corner.
 
 | Configuration | Row | Limit | At tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
-| adc | power | at most 300 uW | 167.1 | 167.07 | tt | met | transistors, extracted core; analog blocks, logic not included |
+| adc | power | at most 300 uW | 167.1 | 167.07 | tt | met | transistors, extracted core (analog blocks only, logic not included) |
 | adc | dc_fit_tt | at most 3 LSB | 0.3929 | 0.39286 | tt | met | transistors, extracted core |
 | adc | dc_fit | at most 3 LSB | 0.3929 | 0.41667 | ss_cold | met | transistors, extracted core |
 | adc | settling | at most 0.78 mV | 0.0133 | 0.0974 | ss_cold | met | transistors, extracted core |
 | adc | dm_phase_margin | at least 60 deg | 78.71 | 75.16 | ff_cold | met | transistors, extracted core |
 | adc | cm_phase_margin | at least 50 deg | 51.58 | 51.15 | ff_cold | met | transistors, extracted core |
 | adc | cm_bandwidth | at least 1 | 0.3104 | 0.3084 | ff_cold | missed (stretch) | transistors, extracted core |
-| adc | cm_error | at most 15 mV | 8.651 | 10.312 | ff_cold sample 2 | met | transistors, extracted core; DC, outputs held at 1.3 and 0.5 V either way and balanced |
+| adc | cm_error | at most 15 mV | 8.651 | 10.312 | ff_cold sample 2 | met | transistors, extracted core (DC, differential output at −0.8, 0 and +0.8 V) |
 | adc | startup | at most 10 us | 2.637 | 3.0858 | ss_hot | met | transistors, extracted core |
 | adc | model_sndr | at least 56 dB | not run | 59.187 | ss_hot sample 4 | met | model |
 | adc | model_sndr_stretch | at least 59 dB | not run | 59.187 | ss_hot sample 4 | met (stretch) | model |
@@ -278,14 +278,14 @@ and the logic flow's bench takes 6 to 12 minutes on two threads.
 The CI run of commit 30c1d88 took about 3000 s on 8 cores, 906 s of it in the converter configuration's
 three faults, that of commit 64b347c 3487 s with a crossings run on three more cores beside it (20,582 s
 of single-thread time there), that of commit 9c9d12b 2736 s, with 15,055 s of single-thread time, and the
-final one of the results table (commit 69a1b4d, 2026-12-27) 3096 s, with 15,806 s of single-thread time,
+final one of the results table (commit fe12bc0, 2026-12-27) 3258 s, with 16,897 s of single-thread time,
 against 3466 s for commit bf04d5c and 1528 s for commit 8dc22ac in an earlier session. In the run of
-69a1b4d the converter runs took 997 s at tt, 1114 s at ss_cold, 1008 s at ss_hot and 1243 s at ff_cold
-(952 to 1358 s in that of 9c9d12b, 1707 to 2269 s in that of bf04d5c and 2706 s at most in that of
-ff6c134), with 51,515 to 53,688 accepted time points, the same counts as before. `tools/deck_cpu.sh
-7e2cd29` ran the deck of commit 7e2cd29, with the earlier drawing of the core, and the current deck side
-by side at tt on 2026-12-26: 1709 s and 1733 s of CPU, at 51,614 and 51,534 time points. So the redrawn
-core costs the deck no time. The machine is an AMD EPYC of family 23, model 1, with 8 cores under KVM,
+fe12bc0 the converter runs took 985 s at tt, 1113 s at ss_cold, 950 s at ss_hot and 1444 s at ff_cold
+(997 to 1243 s in that of 69a1b4d, 952 to 1358 s in that of 9c9d12b, 1707 to 2269 s in that of bf04d5c
+and 2706 s at most in that of ff6c134), with 51,515 to 53,688 accepted time points, the same counts as
+before. `tools/deck_cpu.sh 7e2cd29` ran the deck of commit 7e2cd29, with the earlier drawing of the core,
+and the current deck side by side at tt on 2026-12-26: 1709 s and 1733 s of CPU, at 51,614 and 51,534
+time points. So the redrawn core costs the deck no time. The machine is an AMD EPYC of family 23, model 1, with 8 cores under KVM,
 and runs lose speed when they share it: eight copies of the settle bench at tt at once took 34.8 s each,
 four took 23.2 s and one alone 20.6 s (`signoff sim signoff/adc.toml settle --corner tt`, 2026-12-26).
 
