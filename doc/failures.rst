@@ -569,3 +569,14 @@ The model then read DNL 1.0 LSB and INL 2.56 LSB, and model_dnl and model_inl fa
 commit bc8974c (2026-12-26). The specification takes DNL and INL with the offset excluded, so the ramp now
 runs 80 mV past each end, and the same sample reads DNL 0.25 LSB and INL 0.45 LSB on its saved
 parameters. The other seven samples move by at most 0.04 LSB.
+
+Thin-oxide tap too near the followers' thick oxide
+--------------------------------------------------
+
+The exact-path mirror XL1 and XL2 stood with its tap rings 0.3 µm from the native followers' rings, which
+is the spacing of two taps. The followers' hvi reaches 0.185 µm past their own ring, so it came within
+0.115 µm of the mirror's thin-oxide tap, where hvdifftap.23 of the kit's periphery rules asks for 0.18
+µm, at (±20.37, 82.98) µm on both halves. signoff's drc passed it, since its deck, sky130A_mr.drc, does
+not check hvi against thin-oxide diffusion, and Magic checks that rule between diffusions but not taps.
+The mirror and the bias devices beside it now stand 0.07 µm further out, and measure/thick_oxide.py
+checks those rules in `make test`.

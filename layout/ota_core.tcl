@@ -154,15 +154,19 @@ pair XF6a XF6b R6 nfet_01v8 0.75 0.5 1 -3.965 $y6 s {fsk_c fol_c:up} ibnc vss
 pair XF4 XF5 R6 nfet_01v8 1.5 0.5 1 -14.945 $y6 s {fsk_p fol_p:up} ibnc vss
 pair XF7 XF8 R6 nfet_01v8 3 2 1 -18.095 $y6 s {vss fsk_p} ibn vss
 set yl [expr {$base + 4.715}]
-mos XL1 R6 nfet_01v8 8 12 2 -33.37 $yl s {vss sense vss} sense vss
-mos XL2 R6 nfet_01v8 8 12 2 33.37 $yl s {vss vtc vss} sense vss 1
+# The followers' hvi ends 0.185 um outside their tap rings, and a thin-oxide
+# tap must keep 0.18 um from it (hvdifftap.23). So the mirror's rings stand
+# 0.37 um from the followers' rings, and the bias devices beside them keep
+# their 0.3 um tap gaps.
+mos XL1 R6 nfet_01v8 8 12 2 -33.44 $yl s {vss sense vss} sense vss
+mos XL2 R6 nfet_01v8 8 12 2 33.44 $yl s {vss vtc vss} sense vss 1
 
 # bias of the OTA's NMOS gates and of the exact tails
-mos XB1 R6 nfet_01v8 1 0.5 1 -47.665 [expr {$base + 1.215}] s {nbias ibn} ibnc vss
-mos XB2 R6 nfet_01v8 2 2 1 -50.815 [expr {$base + 1.715}] s {vss nbias} ibn vss
-mos XB3 R6 nfet_01v8 0.42 8 1 -57.715 [expr {$base + 0.925}] s {vss ibnc} ibnc vss
-mos XT1 R6 nfet_01v8 1 0.5 1 47.665 [expr {$base + 1.215}] s {tail_sink tail_bias} ibnc vss
-mos XT2 R6 nfet_01v8 2 2 1 50.815 [expr {$base + 1.715}] s {tail_sink vss} ibn vss
+mos XB1 R6 nfet_01v8 1 0.5 1 -47.735 [expr {$base + 1.215}] s {nbias ibn} ibnc vss
+mos XB2 R6 nfet_01v8 2 2 1 -50.885 [expr {$base + 1.715}] s {vss nbias} ibn vss
+mos XB3 R6 nfet_01v8 0.42 8 1 -57.785 [expr {$base + 0.925}] s {vss ibnc} ibnc vss
+mos XT1 R6 nfet_01v8 1 0.5 1 47.735 [expr {$base + 1.215}] s {tail_sink tail_bias} ibnc vss
+mos XT2 R6 nfet_01v8 2 2 1 50.885 [expr {$base + 1.715}] s {tail_sink vss} ibn vss
 
 # followers over their cascodes, which reach the centre stripes from below
 set fstripes {fol_p fsup fol_p fsup fol_p fsup fol_p fsup fol_p fsup fol_p}

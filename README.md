@@ -205,6 +205,14 @@ pair, the DDA pairs, the exact tails and the followers within 0.1 µm, and the a
 Its two layout faults draw the input pair half of XM2 (LVS refuses it) and as XM1 XM1 XM2 XM2 (the
 centroid row catches it).
 
+The followers are the kit's native devices, nfet_03v3_nvt, and the one thick-oxide device in the core.
+The KLayout deck that signoff runs, the kit's sky130A_mr.drc, checks the thick-oxide marker (hvi) and
+the native implant (hvntm) only against themselves. The rules that hold them apart from thin-oxide
+diffusion and taps, hvdifftap.21 to 23 and hvntm.4 to 6a with the values of the kit's sky130A.lydrc, are
+checked by measure/thick_oxide.py in `make test` (tests/test_thick_oxide.py), and the drawn core breaks
+none of them. The exact-path mirror's tap rings stand 0.37 µm from the followers' rings for it, which
+leaves 0.185 µm between the hvi and a thin-oxide tap where the rule asks for 0.18 µm.
+
 ![ota_core layout](doc/ota_core_layout.png)
 
 ## Logic flow
