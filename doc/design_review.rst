@@ -154,7 +154,8 @@ gave these cases.
      - costs review
      - layout/ota_core.tcl places every device and track at an explicit coordinate; layout/draw.tcl keeps
        only small helpers.
-     - The drawing passes DRC and LVS in signoff/ota_core.toml.
+     - The drawing passes DRC and LVS in signoff/ota_core.toml, and the thick-oxide rules that its deck
+       leaves out in measure/thick_oxide.py.
    * - L3
      - The core took 46,295 µm², 43 % of it channels, with every device in a ring of its own and
        dummies in separate rings.
@@ -288,15 +289,19 @@ Status
 ------
 
 In the CI run of the README's results table every row of the review configuration but two is met, and
-review ends SIGNOFF OPEN with cal_dac_step (R3) and cm_phase_margin_swing (M7) listed in signoff/pending.
-On the redrawn core cal_dac_step reads 0.530 mV at ff_cold against 0.5 mV, where the earlier drawing gave
-0.450 mV, and three recorded attempts on the fingering of the OTA's output devices did not bring it under
-the bound (doc/failures.rst).
+review ends SIGNOFF OPEN with tail_spread (R2) and cm_phase_margin_swing (M7) listed in signoff/pending.
+tail_spread reads 4.42 to 5.06 µA (one sigma over eight samples) at tt, ss_cold and ff_cold against 4.4 µA.
+It read 3.06 to 3.57 µA before the exact-path mirror moved 0.07 µm for the followers' thick oxide, which
+left the nominal tail as it was but changed the order in which Magic extracts the devices, so the samples
+now fall on other mismatch values (doc/failures.rst). cal_dac_step reads 0.410 mV at ff_cold against
+0.5 mV since the same move, where it read 0.530 mV after three recorded attempts on the fingering of the
+OTA's output devices. No physical effect of the move explains that change, so the row's margin is not
+taken as settled.
 late_input_sample (R4) reads 0.012 LSB against 0.1 LSB on the extracted core, since vip and vin now
 differ by 0.6 % in wiring capacitance. The other R3 figures come from the channel bench at every corner:
 the clock-0 transfer is within 0.24 mV of the sampled input, and the first switch closes at least
-2.86 ns after phi1 falls. The R2 rows, now on the extracted core, hold the fast path at 60.7 µS or more
-per side and the controlled tail's spread within 3.6 µA (one sigma over eight samples) at every corner.
+2.86 ns after phi1 falls. The other R2 rows, now on the extracted core, hold the fast path at 60.7 µS or
+more per side at every corner.
 The drawn-core findings L1 to L7 and N3 are met by the rows named in their table, and signoff/ota_core.toml
 ends SIGNOFF PASS.
 

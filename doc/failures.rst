@@ -460,7 +460,9 @@ varied on copies of the tree (signoff sim signoff/review.toml modes --corner ff_
 - The sinks in 2 um fingers and the cascodes in sixteen 3 um fingers: 0.623 mV.
 
 The figure does not follow the fingering in one direction, and none of the three meets the row, so the
-drawing was kept and the row is listed in signoff/pending with these figures. The earlier notes on the
+drawing was kept and the row was listed in signoff/pending with these figures. It was met only after the
+move of the exact-path mirror for the followers' thick oxide (below), which no physical effect of that
+size explains. The earlier notes on the
 ladder taps found the same figure not monotonic in the tap capacitance either.
 
 Model decks on two mismatch draws of one cell
@@ -580,3 +582,21 @@ is the spacing of two taps. The followers' hvi reaches 0.185 µm past their own 
 not check hvi against thin-oxide diffusion, and Magic checks that rule between diffusions but not taps.
 The mirror and the bias devices beside it now stand 0.07 µm further out, and measure/thick_oxide.py
 checks those rules in `make test`.
+
+The move changed no wiring capacitance by more than 26 aF (vtc to vss, 77.04 to 77.07 fF), but Magic now
+extracts the core's devices in another order, so every mismatch sample draws other values for them. In the
+CI run of commit 89a8d79 (2026-12-27) three figures moved far enough to change a row or stop a bench:
+
+- tail_spread read 4.42 to 5.06 µA at tt, ss_cold and ff_cold against 4.4, where the runs before read
+  3.06 to 3.57 µA. The nominal tail is 14.641 µA at ff_cold before and after (signoff sim
+  signoff/review.toml tail --corner ff_cold --samples 0, 2026-12-27), so the eight samples with their
+  fixed seeds fall on other mismatch values. The row is listed in signoff/pending.
+- cal_dac_step, a nominal figure, read 0.347 mV at tt where it had read 0.417 mV, and 0.410 mV at
+  ff_cold where it had read 0.530 mV. The modes bench at tt on the layouts before and after gives the same
+  two figures (signoff sim signoff/review.toml modes --corner tt, 2026-12-27), while its transfer error
+  moves only from 0.19391 to 0.19382 mV. The cause of so large a change is not found.
+- The model bench stopped at ss_hot sample 4, one of its mismatch samples, where the settled error rises with the output (slope
+  +1.09e-4 within 0.5 V of mid swing), since it read the open-loop gain only for an error that falls.
+  In the same sample the output against the summing-node difference has the slope +7081, where the other
+  seven samples read −3177 to −8978. The bench now gives the gain's magnitude and its sign, and that
+  sample reads SNDR 59.0 dB, DNL 0.25 LSB and INL 0.61 LSB from the run's saved parameters.

@@ -139,8 +139,11 @@ The bench calibrates with 16 pairs and noise, converts a −1 dBFS sine of 819 p
 SIGNOFF_SEED. The other figures are the calibrated ``epsilon`` (E/2²⁰), ``epsilon_stage`` (from the
 stage's cycle gain), ``noise_estimate_v2`` (input-referred), ``amp_noise_estimate_v2`` and
 ``transfer_noise_estimate_v2`` (n_a² and n_t²), the capacitor
-ratios, ``amp_gain_db``, ``inverse_beta``, the summing-node offset, ``settle_error_mv`` (the 0.8 V step at
-165 ns against the end of its clock), ``common_mode_mv``, ``staircase_refused`` and the five offsets.
+ratios, ``amp_gain_db`` and ``amp_gain_sign``, ``inverse_beta``, the summing-node offset, ``settle_error_mv``
+(the 0.8 V step at 165 ns against the end of its clock), ``common_mode_mv``, ``staircase_refused`` and the
+five offsets. The open-loop gain is read from the slope of the settled error against the output within
+0.5 V of mid swing. ``amp_gain_db`` is its magnitude, and ``amp_gain_sign`` is −1 where the error rises
+with the output, so that the closed loop amplifies by more than the ideal charge transfer.
 
 The model bench in the CI run of commit 30c1d88 (.ci/run on a fresh clone, empty HOME, 2026-12-26) gave
 these figures on the schematic MDAC, comparator, ladder and bias and the redrawn, extracted ota_core, 8

@@ -46,13 +46,18 @@ def ramp_record(stage, frame_weights):
     return convert(stage, np.linspace(-RAMP_SPAN, RAMP_SPAN, count), frame_weights)
 
 
-def static_gain_db(staircase):
-    """Open-loop gain of the OTA within 0.5 V of mid swing, from the slope of the error at the end of a clock."""
+def static_gain(staircase):
+    """Open-loop gain of the OTA within 0.5 V of mid swing, from the slope of the error at the end of a clock.
+
+    Returns the gain's magnitude in dB and its sign. A finite gain makes the settled error fall as the output
+    rises (sign +1). Where the error rises with the output (sign -1), the closed loop amplifies by more than the
+    ideal charge transfer, as a loop whose gain has the other sign would.
+    """
     near = np.abs(staircase.final) <= 0.5
     slope = np.polyfit(staircase.final[near], staircase.final_error[near], 1)[0]
-    if slope >= 0:
-        raise MeasureError(f"the settled error grows with the output (slope {slope:.3g}), so there is no gain")
-    return float(20 * np.log10(inverse_beta(staircase) / -slope))
+    if slope == 0:
+        raise MeasureError("the settled error does not move with the output, so the gain is not resolved")
+    return float(20 * np.log10(inverse_beta(staircase) / abs(slope))), (1 if slope < 0 else -1)
 
 
 def figures(parameters, seed):
@@ -65,6 +70,7 @@ def figures(parameters, seed):
     full = np.abs(staircase.final) <= REFERENCE + 0.01
     settle_step = np.argmin(np.abs(staircase.step - REFERENCE))
     capacitors = parameters.capacitors
+    gain_db, gain_sign = static_gain(staircase)
     return {
         "sndr_db": metrics.sndr_db(sine, SINE_CYCLES),
         "dnl_lsb": metrics.worst(metrics.dnl(ramp)),
@@ -80,7 +86,8 @@ def figures(parameters, seed):
         "cs_over_cf_p": capacitors["cs_p"] / capacitors["cf_p"],
         "cs_over_cf_n": capacitors["cs_n"] / capacitors["cf_n"],
         "cs_ff": (capacitors["cs_p"] + capacitors["cs_n"]) * 0.5e15,
-        "amp_gain_db": static_gain_db(staircase),
+        "amp_gain_db": gain_db,
+        "amp_gain_sign": gain_sign,
         "inverse_beta": inverse_beta(staircase),
         "summing_offset_mv": staircase.summing_reset * 1e3,
         "settle_error_mv": abs(staircase.error[settle_step] - staircase.final_error[settle_step]) * 1e3,
