@@ -6,7 +6,7 @@ receiver's baseband, on SKY130 at 1.8 V. It converts a ±0.8 V differential inpu
 differential 1.5-bit switched-capacitor stage that is used eleven times per conversion, and it calibrates
 its interstage gain in the digital domain every time it leaves reset. Supply power is 167 µW from VDD
 for the analog blocks at the typical corner, from the transistor-level simulation of the whole converter
-with the extracted amplifier core (CI runs of commits 9c9d12b and fe12bc0). The logic draws from the
+with the extracted amplifier core (CI runs of commits fe12bc0 and f7c4874). The logic draws from the
 same VDD and is not included, because its co-simulation model draws no supply current, and its power has
 not been simulated.
 
@@ -80,7 +80,7 @@ The decisions are ternary, and the logic adds them with weights Wk = 2^(12−k)�
 units, where ε is the stage's radix error measured at calibration. The code clamps and never wraps. It
 reaches 0 and 1023 only where calibration finds a radix code E = ε·2^20 of −1294 or more, since for a
 negative E the largest weighted sum falls short of full scale by about 0.99·|E|/2048 LSB. The
-transistor runs calibrate to E of −2266 at tt and −3608 at ff_cold (CI run of commit fe12bc0, extracted
+transistor runs calibrate to E of −2358 at tt and −3608 at ff_cold (CI run of commit f7c4874, extracted
 amplifier core), where the code spans only 1 to 1022 and 2 to 1021, because the stage's recycled gain is
 above 2.
 
@@ -125,7 +125,7 @@ Electrical characteristics
 
 .. electrical table: written by tools/datasheet_table.py
 
-From the final .ci/run on a fresh clone of commit fe12bc0 on 2026-12-27. Typ is the tt value, or the mean of the samples where a row has one corner.
+From the final .ci/run on a fresh clone of commit f7c4874 on 2026-12-27. Typ is the tt value, or the mean of the samples where a row has one corner.
 
 .. list-table::
    :header-rows: 1
@@ -148,9 +148,9 @@ From the final .ci/run on a fresh clone of commit fe12bc0 on 2026-12-27. Typ is 
      - transistors: schematic blocks, extracted amplifier core
    * - DC linearity
      - eight inputs over ±0.72 V, largest distance from the best-fit line
+     - 0.31
      - 0.393
-     - 0.393
-     - 0.417
+     - 0.405
      - LSB
      - tt, ss_cold, ss_hot, ff_cold
      - transistors: schematic blocks, extracted amplifier core
@@ -164,33 +164,33 @@ From the final .ci/run on a fresh clone of commit fe12bc0 on 2026-12-27. Typ is 
      - model and transistors
    * - Model radix code against transistors
      - difference of the one-pair radix code E, same run
-     - 1322
-     - 2844
-     - 4186
+     - 1356
+     - 2870
+     - 4218
      - codes
      - tt, ss_cold, ss_hot, ff_cold
      - model and transistors
    * - SNDR
      - −1 dBFS at 50 kHz, 16-pair calibration, 8 mismatch samples
-     - 59.2
+     - 59
      - 59.4
-     - 59.6
+     - 59.7
      - dB
      - ss_hot
      - model on block simulations
    * - DNL
      - largest absolute, 8 mismatch samples
-     - 0.219
-     - 0.258
-     - 0.282
+     - 0.0948
+     - 0.254
+     - 0.313
      - LSB
      - ss_hot
      - model on block simulations
    * - INL
      - largest absolute, 8 mismatch samples
-     - 0.21
-     - 0.43
-     - 0.587
+     - 0.214
+     - 0.412
+     - 0.613
      - LSB
      - ss_hot
      - model on block simulations
@@ -220,7 +220,7 @@ From the final .ci/run on a fresh clone of commit fe12bc0 on 2026-12-27. Typ is 
      - extracted amplifier core
    * - Common-mode-loop phase margin at full swing
      - outputs at 1.3 and 0.5 V, amplify and transfer
-     - 0.341
+     - 0.343
      - 32.1
      - 51.1
      - deg
@@ -228,9 +228,9 @@ From the final .ci/run on a fresh clone of commit fe12bc0 on 2026-12-27. Typ is 
      - extracted amplifier core
    * - Output common-mode error
      - DC, differential output at −0.8, 0 and +0.8 V, largest of the three, 8 mismatch samples
-     - 0.373
-     - 3.03
-     - 10.3
+     - 0.945
+     - 3.77
+     - 6.57
      - mV
      - tt, ss_cold, ss_hot, ff_cold
      - extracted amplifier core

@@ -28,48 +28,48 @@ table over the corners and the main curves.
 
 <!-- results table: written by tools/results_table.py -->
 
-From the final .ci/run on a fresh clone of commit fe12bc0 on 2026-12-27 (empty HOME, rc 0, wall time 3258 s, runs in all 16,897 s of single-thread time); every figure of the table is the same as in the CI runs of commits 9c9d12b and 69a1b4d. Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic. The drawn core's centroid rows and its area come from the drawn GDS. Model figures come from the Python model on block simulations at the row's corner.
+From the final .ci/run on a fresh clone of commit f7c4874 on 2026-12-27 (empty HOME, rc 0, wall time 2846 s, runs in all 15,941 s of single-thread time). In the drawn core the exact-path mirror stands 0.07 µm further from the followers than in the earlier runs. That changed the order of its extracted devices, so every mismatch sample draws other values than before. Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic. The drawn core's centroid rows and its area come from the drawn GDS. Model figures come from the Python model on block simulations at the row's corner.
 
 | Configuration | Row | Limit | At tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
-| adc | power | at most 300 uW | 167.1 | 167.07 | tt | met | transistors, extracted core (analog blocks only, logic not included) |
+| adc | power | at most 300 uW | 167.1 | 167.09 | tt | met | transistors, extracted core (analog blocks only, logic not included) |
 | adc | dc_fit_tt | at most 3 LSB | 0.3929 | 0.39286 | tt | met | transistors, extracted core |
-| adc | dc_fit | at most 3 LSB | 0.3929 | 0.41667 | ss_cold | met | transistors, extracted core |
+| adc | dc_fit | at most 3 LSB | 0.3929 | 0.40476 | ff_cold | met | transistors, extracted core |
 | adc | settling | at most 0.78 mV | 0.0133 | 0.0974 | ss_cold | met | transistors, extracted core |
 | adc | dm_phase_margin | at least 60 deg | 78.71 | 75.16 | ff_cold | met | transistors, extracted core |
 | adc | cm_phase_margin | at least 50 deg | 51.58 | 51.15 | ff_cold | met | transistors, extracted core |
 | adc | cm_bandwidth | at least 1 | 0.3104 | 0.3084 | ff_cold | missed (stretch) | transistors, extracted core |
-| adc | cm_error | at most 15 mV | 8.651 | 10.312 | ff_cold sample 2 | met | transistors, extracted core (DC, differential output at −0.8, 0 and +0.8 V) |
+| adc | cm_error | at most 15 mV | 5.21 | 6.5701 | ff_cold sample 3 | met | transistors, extracted core (DC, differential output at −0.8, 0 and +0.8 V) |
 | adc | startup | at most 10 us | 2.637 | 3.0858 | ss_hot | met | transistors, extracted core |
-| adc | model_sndr | at least 56 dB | not run | 59.187 | ss_hot sample 4 | met | model |
-| adc | model_sndr_stretch | at least 59 dB | not run | 59.187 | ss_hot sample 4 | met (stretch) | model |
-| adc | model_dnl | at most 0.5 LSB | not run | 0.28158 | ss_hot sample 8 | met | model |
-| adc | model_inl | at most 1 LSB | not run | 0.58748 | ss_hot sample 6 | met | model |
+| adc | model_sndr | at least 56 dB | not run | 59.029 | ss_hot sample 4 | met | model |
+| adc | model_sndr_stretch | at least 59 dB | not run | 59.029 | ss_hot sample 4 | met (stretch) | model |
+| adc | model_dnl | at most 0.5 LSB | not run | 0.31292 | ss_hot sample 6 | met | model |
+| adc | model_inl | at most 1 LSB | not run | 0.61277 | ss_hot sample 4 | met | model |
 | adc | model_agreement | at most 1 LSB | 0 | 1 | ss_cold | met | model against transistors |
 | adc | logic_bench | at most 0 | 0 | 0 | tt | met | RTL in Icarus |
 | adc | logic_reset | at most 0 | 0 | 0 | tt | met | RTL in Icarus |
 | adc | logic_setup_slack | at least 0 ns | 20.61 | 20.612 | tt | met | routed logic |
 | adc | logic_hold_slack | at least 0 ns | 0.1286 | 0.1286 | tt | met | routed logic |
 | adc | logic_route | at most 0 | 0 | 0 | tt | met | routed logic |
-| adc | radix_agreement | at most 900 codes | 2844 | 4186 | ff_cold | missed | model against transistors |
+| adc | radix_agreement | at most 900 codes | 2870 | 4218 | ff_cold | missed | model against transistors |
 | review | follower_slope | at most 3 % | 0.9553 | 1.1166 | ff_cold | met | transistors, extracted core |
 | review | dda_headroom | at least 0.25 V | 0.6103 | 0.40413 | ss_cold | met | transistors, extracted core |
 | review | cm_inject | at most 1.5 mV | 0.1751 | 0.219 | ss_hot | met | transistors, extracted core |
 | review | cm_skew | at most 1 mV | 0.165 | 0.20716 | ss_hot | met | transistors, extracted core |
 | review | fast_gm | at least 60 uS | 66.91 | 60.73 | ss_hot | met | transistors, extracted core |
-| review | cm_phase_margin_swing | at least 50 deg | 32.11 | 0.3409 | ff_cold | missed | transistors, extracted core |
-| review | tail_spread | at most 4.4 uA | 3.056 | 3.5725 | ff_cold, sigma of 8 samples | met | transistors, extracted core |
-| review | clock0_transfer | at most 1 mV | 0.1939 | 0.23735 | ss_hot | met | transistors, extracted core |
-| review | cal_dac_step | at most 0.5 mV | 0.4174 | 0.53035 | ff_cold | missed | transistors, extracted core |
-| review | mode_order | at least 0 ns | 4.025 | 2.8609 | ff_cold | met | transistors, extracted core |
+| review | cm_phase_margin_swing | at least 50 deg | 32.11 | 0.3431 | ff_cold | missed | transistors, extracted core |
+| review | tail_spread | at most 4.4 uA | 4.416 | 5.0578 | ff_cold, sigma of 8 samples | missed | transistors, extracted core |
+| review | clock0_transfer | at most 1 mV | 0.1938 | 0.23811 | ss_hot | met | transistors, extracted core |
+| review | cal_dac_step | at most 0.5 mV | 0.3468 | 0.41022 | ff_cold | met | transistors, extracted core |
+| review | mode_order | at least 0 ns | 4.025 | 2.8645 | ff_cold | met | transistors, extracted core |
 | review | ron_transmission_gate | at most 5 kOhm | 1.894 | 3.8598 | ss_cold | met | transistors, schematic |
 | review | ron_summing_node | at most 5 kOhm | 1.574 | 4.5952 | ss_cold | met | transistors, schematic |
 | review | ron_vcm | at most 5 kOhm | 1.574 | 4.5952 | ss_cold | met | transistors, schematic |
 | review | ron_vrefp | at most 5 kOhm | 1.741 | 2.1346 | ss_hot | met | transistors, schematic |
 | review | ron_vrefn | at most 5 kOhm | 0.818 | 1.3319 | ss_hot | met | transistors, schematic |
-| review | late_input_sample | at most 0.1 LSB | 0.00969 | 0.012397 | ss_cold | met | transistors, extracted core |
-| review | reset_settled | at most 0.2 mV | not run | 0.008066 | ss_hot sample 7 | met | transistors, extracted core |
-| review | reset_settled_corners | at most 0.2 mV | 6.734e-05 | 9.4411e-05 | ss_hot | met | transistors, extracted core |
+| review | late_input_sample | at most 0.1 LSB | 0.009632 | 0.012224 | ss_cold | met | transistors, extracted core |
+| review | reset_settled | at most 0.2 mV | not run | 0.020952 | ss_hot sample 6 | met | transistors, extracted core |
+| review | reset_settled_corners | at most 0.2 mV | 6.807e-05 | 9.4411e-05 | ss_hot | met | transistors, extracted core |
 | review | comparator_latches | at most 0 | 0 | 0 | tt | met | transistors, schematic |
 | review | driver_gates | at most 0 | 0 | 0 | tt | met | transistors, schematic |
 | review | gap_12 | at least 1 ns | 3.958 | 2.7935 | ff_cold | met | transistors, schematic |
@@ -85,8 +85,8 @@ From the final .ci/run on a fresh clone of commit fe12bc0 on 2026-12-27 (empty H
 | ota_core | wiring_fold | at most 2 % | 1.242 | 1.2423 | tt | met | extracted core |
 | ota_core | wiring_output | at most 2 % | 0.1597 | 0.15973 | tt | met | extracted core |
 | ota_core | wiring_follower | at most 2 % | 0.1017 | 0.10168 | tt | met | extracted core |
-| ota_core | wiring_divider | at most 2 % | 0.03615 | 0.036153 | tt | met | extracted core |
-| ota_core | wiring_dda_tail | at most 2 % | 1.088 | 1.0876 | tt | met | extracted core |
+| ota_core | wiring_divider | at most 2 % | 0.03602 | 0.03602 | tt | met | extracted core |
+| ota_core | wiring_dda_tail | at most 2 % | 1.087 | 1.0872 | tt | met | extracted core |
 | ota_core | wiring_follower_sink | at most 2 % | 0 | 0 | tt | met | extracted core |
 | ota_core | centroid_input | at most 0.1 um | 0 | 0 | tt | met | drawn layout |
 | ota_core | centroid_dda_a | at most 0.1 um | 0 | 0 | tt | met | drawn layout |
@@ -284,18 +284,19 @@ converter again. The model bench runs the block simulations for each of its eigh
 and the logic flow's bench takes 6 to 12 minutes on two threads.
 
 The CI run of commit 30c1d88 took about 3000 s on 8 cores, 906 s of it in the converter configuration's
-three faults, that of commit 64b347c 3487 s with a crossings run on three more cores beside it (20,582 s
-of single-thread time there), that of commit 9c9d12b 2736 s, with 15,055 s of single-thread time, and the
-final one of the results table (commit fe12bc0, 2026-12-27) 3258 s, with 16,897 s of single-thread time,
-against 3466 s for commit bf04d5c and 1528 s for commit 8dc22ac in an earlier session. In the run of
-fe12bc0 the converter runs took 985 s at tt, 1113 s at ss_cold, 950 s at ss_hot and 1444 s at ff_cold
-(997 to 1243 s in that of 69a1b4d, 952 to 1358 s in that of 9c9d12b, 1707 to 2269 s in that of bf04d5c
-and 2706 s at most in that of ff6c134), with 51,515 to 53,688 accepted time points, the same counts as
-before. `tools/deck_cpu.sh 7e2cd29` ran the deck of commit 7e2cd29, with the earlier drawing of the core,
-and the current deck side by side at tt on 2026-12-26: 1709 s and 1733 s of CPU, at 51,614 and 51,534
-time points. So the redrawn core costs the deck no time. The machine is an AMD EPYC of family 23, model 1, with 8 cores under KVM,
-and runs lose speed when they share it: eight copies of the settle bench at tt at once took 34.8 s each,
-four took 23.2 s and one alone 20.6 s (`signoff sim signoff/adc.toml settle --corner tt`, 2026-12-26).
+three faults, that of commit 64b347c 3487 s with a crossings run on three more cores beside it (20,582 s of
+single-thread time there), that of commit 9c9d12b 2736 s, with 15,055 s of single-thread time, that of
+commit fe12bc0 3258 s, with 16,897 s, and the final one of the results table (commit f7c4874, 2026-12-27)
+2846 s, with 15,941 s of single-thread time, against 3466 s for commit bf04d5c and 1528 s for commit 8dc22ac
+in an earlier session. In the run of f7c4874 the converter runs took 1019 s at tt, 1061 s at ss_cold, 962 s
+at ss_hot and 1316 s at ff_cold (950 to 1444 s in that of fe12bc0, 952 to 1358 s in that of 9c9d12b, 1707 to
+2269 s in that of bf04d5c and 2706 s at most in that of ff6c134), with 51,545 to 53,654 accepted time
+points, against 51,515 to 53,688 before the exact-path mirror moved. `tools/deck_cpu.sh 7e2cd29` ran the
+deck of commit 7e2cd29, with the earlier drawing of the core, and the current deck side by side at tt on
+2026-12-26: 1709 s and 1733 s of CPU, at 51,614 and 51,534 time points. So the redrawn core costs the deck
+no time. The machine is an AMD EPYC of family 23, model 1, with 8 cores under KVM, and runs lose speed when
+they share it: eight copies of the settle bench at tt at once took 34.8 s each, four took 23.2 s and one
+alone 20.6 s (`signoff sim signoff/adc.toml settle --corner tt`, 2026-12-26).
 
 The converter's configuration runs its four converter runs first, as the locked rows come in that order,
 then the other benches, with the flow's bench last, and then its three faults. The runs of the 30c1d88
