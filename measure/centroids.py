@@ -77,8 +77,8 @@ def polygon_moments(polygon):
     return sign * area, sign * moment_x, sign * moment_y
 
 
-def extract(path, top=None):
-    """KLayout's netlist of the flattened layout, one device for each MOS gate region, named by its labels."""
+def read_cell(path, top=None):
+    """The GDS at path and its cell top, or its one top cell."""
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -87,7 +87,12 @@ def extract(path, top=None):
     cells = [layout.cell(top)] if top else layout.top_cells()
     if len(cells) != 1 or cells[0] is None:
         raise MeasureError(f"{path} has no cell {top}" if top else f"{path} has {len(cells)} top cells")
-    cell = cells[0]
+    return layout, cells[0]
+
+
+def extract(path, top=None):
+    """KLayout's netlist of the flattened layout, one device for each MOS gate region, named by its labels."""
+    layout, cell = read_cell(path, top)
     cell.flatten(-1, True)
     extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 

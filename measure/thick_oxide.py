@@ -19,6 +19,7 @@ import sys
 
 import klayout.db as db
 
+from measure.centroids import read_cell
 from measure.fit import MeasureError
 
 CELL = "ota_core"
@@ -32,14 +33,7 @@ HVNTM_SPACE_UM = 0.185
 
 def read(path, top=CELL):
     """The flattened, merged layers of the cell top in the GDS at path, in database units."""
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasureError(f"can't read {path}: {error}") from None
-    cell = layout.cell(top)
-    if cell is None:
-        raise MeasureError(f"{path} has no cell {top}")
+    layout, cell = read_cell(path, top)
     regions = {}
     for name, (layer, datatype) in LAYERS.items():
         index = layout.find_layer(layer, datatype)
