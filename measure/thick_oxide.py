@@ -19,12 +19,12 @@ import sys
 
 import klayout.db as db
 
-from measure.centroids import read_cell
+from measure.centroids import DRAWN, read_cell
 from measure.fit import MeasureError
 
 CELL = "ota_core"
 
-LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "hvi": (75, 20), "hvntm": (125, 20)}
+LAYERS = {"nwell": DRAWN["nwell"], "diff": DRAWN["diff"], "tap": DRAWN["tap"], "hvi": (75, 20), "hvntm": (125, 20)}
 
 HVI_SPACE_UM = 0.18
 HVI_ENCLOSURE_UM = 0.18
@@ -41,16 +41,14 @@ def read(path, top=CELL):
     return layout.dbu, regions
 
 
-def places(pairs, dbu):
-    """Centres of the marker edge pairs, in um."""
-    return [(pair.bbox().center().x * dbu, pair.bbox().center().y * dbu) for pair in pairs.each()]
+def places(markers, dbu):
+    """Centres of the marker edges or edge pairs, in um."""
+    return [(marker.bbox().center().x * dbu, marker.bbox().center().y * dbu) for marker in markers.each()]
 
 
 def violations(path, top=CELL):
     """Broken rules as (rule, text, places in um); an empty list when every rule holds."""
     dbu, r = read(path, top)
-    if r["hvi"].is_empty() and not r["hvntm"].is_empty():
-        raise MeasureError(f"{path}: hvntm is drawn with no hvi")
     difftap = (r["diff"] + r["tap"]).merged()
     space = round(HVI_SPACE_UM / dbu)
     enclosure = round(HVI_ENCLOSURE_UM / dbu)
@@ -59,13 +57,8 @@ def violations(path, top=CELL):
     thin_p_diff = (r["diff"] & r["nwell"]) - r["hvi"]
     thin_p_tap = r["tap"] - r["nwell"] - r["hvi"]
 
-    found = []
-
-    straddle = (r["hvi"] & difftap).edges() - difftap.edges()
-    if not straddle.is_empty():
-        found.append(("hvdifftap.21", "diff or tap straddles hvi",
-                      [(e.bbox().center().x * dbu, e.bbox().center().y * dbu) for e in straddle.each()]))
     checks = [
+        ("hvdifftap.21", "diff or tap straddles hvi", (r["hvi"] & difftap).edges() - difftap.edges()),
         ("hvdifftap.22", f"hvi encloses diff or tap by less than {HVI_ENCLOSURE_UM} um",
          r["hvi"].enclosing_check(difftap, enclosure)),
         ("hvdifftap.23", f"hvi is less than {HVI_SPACE_UM} um from diff or tap outside it",
@@ -74,10 +67,7 @@ def violations(path, top=CELL):
         ("hvntm.5", f"hvntm is less than {HVNTM_SPACE_UM} um from p+ diff", r["hvntm"].separation_check(thin_p_diff, hvntm_space)),
         ("hvntm.6a", f"hvntm is less than {HVNTM_SPACE_UM} um from p+ tap", r["hvntm"].separation_check(thin_p_tap, hvntm_space)),
     ]
-    for rule, text, pairs in checks:
-        if not pairs.is_empty():
-            found.append((rule, text, places(pairs, dbu)))
-    return found
+    return [(rule, text, places(markers, dbu)) for rule, text, markers in checks if not markers.is_empty()]
 
 
 def main():
