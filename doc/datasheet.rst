@@ -6,7 +6,7 @@ receiver's baseband, on SKY130 at 1.8 V. It converts a ±0.8 V differential inpu
 differential 1.5-bit switched-capacitor stage that is used eleven times per conversion, and it calibrates
 its interstage gain in the digital domain every time it leaves reset. Supply power is 167 µW from VDD
 for the analog blocks at the typical corner, from the transistor-level simulation of the whole converter
-with the extracted amplifier core (CI runs of commits fe12bc0, f7c4874 and 8b98a1c). The logic draws from the
+with the extracted amplifier core (CI runs of commits fe12bc0, f7c4874 and ccd430a). The logic draws from the
 same VDD and is not included, because its co-simulation model draws no supply current, and its power has
 not been simulated.
 
@@ -80,7 +80,7 @@ The decisions are ternary, and the logic adds them with weights Wk = 2^(12−k)�
 units, where ε is the stage's radix error measured at calibration. The code clamps and never wraps. It
 reaches 0 and 1023 only where calibration finds a radix code E = ε·2^20 of −1294 or more, since for a
 negative E the largest weighted sum falls short of full scale by about 0.99·|E|/2048 LSB. The
-transistor runs calibrate to E of −2358 at tt and −3608 at ff_cold (CI runs of commits f7c4874 and 8b98a1c, extracted
+transistor runs calibrate to E of −2358 at tt and −3608 at ff_cold (CI runs of commits f7c4874 and ccd430a, extracted
 amplifier core), where the code spans only 1 to 1022 and 2 to 1021, because the stage's recycled gain is
 above 2.
 
@@ -125,7 +125,7 @@ Electrical characteristics
 
 .. electrical table: written by tools/datasheet_table.py
 
-From the final .ci/run on a fresh clone of commit 8b98a1c on 2026-12-27. Typ is the tt value, or the mean of the samples where a row has one corner.
+From the final .ci/run on a fresh clone of commit ccd430a on 2026-12-27. Typ is the tt value, or the mean of the samples where a row has one corner.
 
 .. list-table::
    :header-rows: 1

@@ -28,7 +28,7 @@ table over the corners and the main curves.
 
 <!-- results table: written by tools/results_table.py -->
 
-From the final .ci/run on a fresh clone of commit 8b98a1c on 2026-12-27 (empty HOME, rc 0, wall time 2133 s, runs in all 10,830 s of single-thread time), and every figure of the table is the same as in the CI run of commit f7c4874. In the drawn core the exact-path mirror stands 0.07 µm further from the followers than in the runs before those two. That changed the order of its extracted devices, so every mismatch sample draws other values than before. Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic. The drawn core's centroid rows and its area come from the drawn GDS. Model figures come from the Python model on block simulations at the row's corner.
+From the final .ci/run on a fresh clone of commit ccd430a on 2026-12-27 (empty HOME, rc 0, wall time 2145 s, runs in all 10,745 s of single-thread time), and every figure of the table is the same as in the CI runs of commits f7c4874 and 8b98a1c. In the drawn core the exact-path mirror stands 0.07 µm further from the followers than in the runs before those. That changed the order of its extracted devices, so every mismatch sample draws other values than before. Source says where each figure comes from. ota_core is drawn, and every bench that instantiates it simulates its extracted netlist, with every other block as its schematic. The drawn core's centroid rows and its area come from the drawn GDS. Model figures come from the Python model on block simulations at the row's corner.
 
 | Configuration | Row | Limit | At tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -286,19 +286,20 @@ and the logic flow's bench takes 6 to 12 minutes on two threads.
 The CI run of commit 30c1d88 took about 3000 s on 8 cores, 906 s of it in the converter configuration's
 three faults, that of commit 64b347c 3487 s with a crossings run on three more cores beside it (20,582 s of
 single-thread time there), that of commit 9c9d12b 2736 s, with 15,055 s of single-thread time, that of
-commit fe12bc0 3258 s, with 16,897 s, that of commit f7c4874 2846 s, with 15,941 s, and the final one of the
-results table (commit 8b98a1c, 2026-12-27) 2133 s, with 10,830 s of single-thread time, against 3466 s for
-commit bf04d5c and 1528 s for commit 8dc22ac in an earlier session. In the run of 8b98a1c the converter runs
-took 619 s at tt, 696 s at ss_cold, 594 s at ss_hot and 818 s at ff_cold, against 962 to 1316 s in that of
-f7c4874 the hour before, at the same 51,545 to 53,654 accepted time points, so the same runs on this machine
-took up to 1.6 times as long from one hour to the next. They took 950 to 1444 s in the run of fe12bc0, 952
-to 1358 s in that of 9c9d12b, 1707 to 2269 s in that of bf04d5c and 2706 s at most in that of ff6c134, with
-51,515 to 53,688 accepted time points before the exact-path mirror moved. `tools/deck_cpu.sh 7e2cd29` ran
-the deck of commit 7e2cd29, with the earlier drawing of the core, and the current deck side by side at tt on
-2026-12-26: 1709 s and 1733 s of CPU, at 51,614 and 51,534 time points. So the redrawn core costs the deck
-no time. The machine is an AMD EPYC of family 23, model 1, with 8 cores under KVM, and runs lose speed when
-they share it: eight copies of the settle bench at tt at once took 34.8 s each, four took 23.2 s and one
-alone 20.6 s (`signoff sim signoff/adc.toml settle --corner tt`, 2026-12-26).
+commit fe12bc0 3258 s, with 16,897 s, that of commit f7c4874 2846 s, with 15,941 s, that of commit 8b98a1c
+2133 s, with 10,830 s, and the final one of the results table (commit ccd430a, 2026-12-27) 2145 s, with
+10,745 s of single-thread time, against 3466 s for commit bf04d5c and 1528 s for commit 8dc22ac in an
+earlier session. In the run of ccd430a the converter runs took 646 s at tt, 642 s at ss_cold, 644 s at
+ss_hot and 799 s at ff_cold, against 962 to 1316 s in that of f7c4874 earlier the same day, at the same
+51,545 to 53,654 accepted time points, so the same runs on this machine took up to 1.6 times as long from
+one hour to the next. They took 950 to 1444 s in the run of fe12bc0, 952 to 1358 s in that of 9c9d12b, 1707
+to 2269 s in that of bf04d5c and 2706 s at most in that of ff6c134, with 51,515 to 53,688 accepted time
+points before the exact-path mirror moved. `tools/deck_cpu.sh 7e2cd29` ran the deck of commit 7e2cd29, with
+the earlier drawing of the core, and the current deck side by side at tt on 2026-12-26: 1709 s and 1733 s of
+CPU, at 51,614 and 51,534 time points. So the redrawn core costs the deck no time. The machine is an AMD
+EPYC of family 23, model 1, with 8 cores under KVM, and runs lose speed when they share it: eight copies of
+the settle bench at tt at once took 34.8 s each, four took 23.2 s and one alone 20.6 s (`signoff sim
+signoff/adc.toml settle --corner tt`, 2026-12-26).
 
 The converter's configuration runs its four converter runs first, as the locked rows come in that order,
 then the other benches, with the flow's bench last, and then its three faults. The runs of the 30c1d88
